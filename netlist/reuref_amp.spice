@@ -1,0 +1,49 @@
+* reuref_amp: two-stage Miller error amplifier, output referenced to VDD
+
+.subckt reuref_amp VDD VSS PBIAS INP INN OUT
+
+* tail, two pbias units (4 uA), no cascode because the inputs sit at 0.35 V under a 1.52 V trough
+XMTa tail PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMTb tail PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* input pair, two interleaved units a side, bulk on the tail for headroom
+* long L keeps gm near 40 uS, so the Miller capacitor stays small
+XMIA1 folda INP tail tail sky130_fd_pr__pfet_01v8_lvt W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMIB1 foldb INN tail tail sky130_fd_pr__pfet_01v8_lvt W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMIA2 folda INP tail tail sky130_fd_pr__pfet_01v8_lvt W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMIB2 foldb INN tail tail sky130_fd_pr__pfet_01v8_lvt W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* folding sinks, 4 uA each
+XMSA folda nbias VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSB foldb nbias VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* folding cascodes
+XMCA first ncas folda VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMCB loadg ncas foldb VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* load mirror, output on the INP side
+XMLA first loadg VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMLB loadg loadg VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* second stage, PMOS common source at twice the load's W/L and an NMOS sink
+XMO OUT first VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMOS OUT nbias VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* current-buffer Miller capacitor into the folding node, no right-half-plane zero
+XCC OUT folda sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* nbias, a 4 uA copy into a diode
+XMNBp nbias PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNBq nbias PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNB nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ncas, a 2 uA copy into a long diode
+XMNCp ncas PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNC ncas ncas VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* wire loads
+Cw_first first VSS 5f
+Cw_folda folda VSS 5f
+Cw_out OUT VSS 10f
+
+.ends reuref_amp

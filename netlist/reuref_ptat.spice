@@ -1,0 +1,50 @@
+* reuref_ptat: weak-inversion beta multiplier, I_P about 10 uA
+
+.subckt reuref_ptat VDD VSS PBIAS PCAS NGATE NR1
+
+* 1:8 pair, one unit each, nf=4 fingers of 18 um
+* W/L 144 puts the unit at an inversion coefficient near 0.1 at 10 uA
+XM1 NGATE NGATE VSS VSS sky130_fd_pr__nfet_01v8 W=72 L=0.5 nf=4 ad=10.44 as=15.66 pd=38.32 ps=57.48
+XM2a n2 NGATE NR1 VSS sky130_fd_pr__nfet_01v8 W=72 L=0.5 nf=4 ad=10.44 as=15.66 pd=38.32 ps=57.48
+XM2b n2 NGATE NR1 VSS sky130_fd_pr__nfet_01v8 W=72 L=0.5 nf=4 ad=10.44 as=15.66 pd=38.32 ps=57.48
+XM2c n2 NGATE NR1 VSS sky130_fd_pr__nfet_01v8 W=72 L=0.5 nf=4 ad=10.44 as=15.66 pd=38.32 ps=57.48
+XM2d n2 NGATE NR1 VSS sky130_fd_pr__nfet_01v8 W=72 L=0.5 nf=4 ad=10.44 as=15.66 pd=38.32 ps=57.48
+XM2e n2 NGATE NR1 VSS sky130_fd_pr__nfet_01v8 W=72 L=0.5 nf=4 ad=10.44 as=15.66 pd=38.32 ps=57.48
+XM2f n2 NGATE NR1 VSS sky130_fd_pr__nfet_01v8 W=72 L=0.5 nf=4 ad=10.44 as=15.66 pd=38.32 ps=57.48
+XM2g n2 NGATE NR1 VSS sky130_fd_pr__nfet_01v8 W=72 L=0.5 nf=4 ad=10.44 as=15.66 pd=38.32 ps=57.48
+XM2h n2 NGATE NR1 VSS sky130_fd_pr__nfet_01v8 W=72 L=0.5 nf=4 ad=10.44 as=15.66 pd=38.32 ps=57.48
+
+* M2 cascode holds the pair's drains near their gates, so VDD does not reach I_P
+XM2cas PBIAS ncasn n2 VSS sky130_fd_pr__nfet_01v8 W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* PMOS mirror, five 2 uA units a side, same unit as every pbias copy
+XMP1a p1 PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP1b p1 PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP1c p1 PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP1d p1 PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP1e p1 PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP2a PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP2b PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP2c PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP2d PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP2e PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* MP1 cascode gives MP1 the same drain voltage as the copies
+XMP1cas NGATE PCAS p1 VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* pcas line, a 5 uA sink into a narrow diode
+XMNpc PCAS NGATE VSS VSS sky130_fd_pr__nfet_01v8 W=36 L=0.5 nf=2 ad=5.22 as=10.44 pd=18.58 ps=37.16
+XMPpc PCAS PCAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=2.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ncasn line, one 2 uA copy into a long diode
+XMPnc ncasn PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNnc ncasn ncasn VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* gate line decoupling to VDD
+XCpb VDD PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* wire loads
+Cw_pbias PBIAS VSS 20f
+Cw_ngate NGATE VSS 20f
+Cw_nr1 NR1 VSS 30f
+
+.ends reuref_ptat
