@@ -10,7 +10,7 @@ xptat VDD VSS pbias pcas ngate nr1 reuref_ptat
 xtrim VDD VSS nr1 nr2 TRIM0 TRIM1 TRIM2 TRIM3 reuref_trim
 
 * CTAT loop
-xamp VDD VSS pbias tapr tape cbias reuref_amp
+xamp VDD VSS pbias pcas tapr tape cbias reuref_amp
 xctat VDD VSS pbias pcas cbias nr2 tapr tape reuref_ctat
 
 * sum and tails

@@ -1,6 +1,6 @@
 * reuref_amp: two-stage Miller error amplifier, output referenced to VDD
 
-.subckt reuref_amp VDD VSS PBIAS INP INN OUT
+.subckt reuref_amp VDD VSS PBIAS PCAS INP INN OUT
 
 * tail, two pbias units (4 uA), no cascode because the inputs sit at 0.35 V under a 1.52 V trough
 XMTa tail PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -22,15 +22,22 @@ XMCA first ncas folda VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.5
 XMCB loadg ncas foldb VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * load mirror, output on the INP side
-XMLA first loadg VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMLB loadg loadg VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMLA loada loadg VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMLB loadb loadg VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* load cascodes on the copies' line; loada is the low-impedance node that Cc feeds
+XMLCA first PCAS loada VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMLCB loadg PCAS loadb VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * second stage, PMOS common source at twice the load's W/L and an NMOS sink
 XMO OUT first VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMOS OUT nbias VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* current-buffer Miller capacitor into the folding node, no right-half-plane zero
-XCC OUT folda sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* current-buffer Miller capacitor, no right-half-plane zero
+* Cc goes into the PMOS cascode's source rather than the folding node, because a capacitor to a
+* VSS-referenced node would hold cbias to VSS between the loop's crossover and the decoupling pole
+* and put supply ripple across the pass PMOS
+XCC OUT loada sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 
 * nbias, a 4 uA copy into a diode
 XMNBp nbias PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
