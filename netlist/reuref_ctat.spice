@@ -50,8 +50,8 @@ XRTR6 br1 br2 VSS sky130_fd_pr__res_high_po w=1 l=154.5
 XRTR7 br2 br3 VSS sky130_fd_pr__res_high_po w=1 l=154.5
 XRTR8 br3 VSS VSS sky130_fd_pr__res_high_po w=1 l=154.5
 
-* cbias decoupling to VDD, keeps the pass gate on VDD above the loop's crossover
-XCcb VDD CBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* cbias decoupling to VDD, about 3 pF, keeps the pass gate on VDD above the loop's crossover
+XCcb VDD CBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * wire loads
 Cw_emit EMIT VSS 10f

@@ -39,8 +39,9 @@ XMPpc PCAS PCAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=2.4 ad=0.29 as=0.29 pd
 XMPnc ncasn PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMNnc ncasn ncasn VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* gate line decoupling to VDD
-XCpb VDD PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* gate line decoupling to VDD, about 3 pF each, so pbias and pcas ride on VDD above the core's bandwidth
+XCpb VDD PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCpc VDD PCAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * wire loads
 Cw_pbias PBIAS VSS 20f
