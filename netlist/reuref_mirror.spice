@@ -38,7 +38,7 @@ XMC3 IOUT3 IBIAS s3 VSS sky130_fd_pr__nfet_01v8 W=32 L=0.5 nf=2 ad=4.64 as=9.28 
 * cascode bias, 4 uA into a long diode a little above one Vgs
 XMNB IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* gate line decoupling to VSS; the cascode line too, because its Cgd reaches every tail
+* gate line decoupling to VSS, and the cascode line too because its Cgd reaches every tail
 XCb VSS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XCg VSS ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
