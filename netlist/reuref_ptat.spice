@@ -33,9 +33,10 @@ XMP2e PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd
 XMP1cas NGATE PCAS p1 VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * pcas line, a 5 uA sink into a narrow diode
-* cascoded sink, so pcas tracks VDD. Without the cascode pcas carried 6% of the supply ripple.
-XMNpc pcs NGATE VSS VSS sky130_fd_pr__nfet_01v8 W=36 L=0.5 nf=2 ad=5.22 as=10.44 pd=18.58 ps=37.16
-XMNpcas PCAS ncasn pcs VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* The sink copies the ncasn diode, a pbias copy, and not NGATE. With NGATE low at power-up
+* pcas would float high and shut MP1's cascode, which kept the core off at ss_cold.
+* L = 4 keeps the sink's current, and so pcas, on VDD under supply ripple.
+XMNpc PCAS ncasn VSS VSS sky130_fd_pr__nfet_01v8 W=2.5 L=4 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XMPpc PCAS PCAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=2.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * ncasn line, one 2 uA copy into a long diode
 XMPnc ncasn PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
