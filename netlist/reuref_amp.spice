@@ -13,23 +13,25 @@ XMIB1 foldb INN tail tail sky130_fd_pr__pfet_01v8_lvt W=2 L=4 ad=0.58 as=0.58 pd
 XMIA2 folda INP tail tail sky130_fd_pr__pfet_01v8_lvt W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMIB2 foldb INN tail tail sky130_fd_pr__pfet_01v8_lvt W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* folding sinks, 4 uA each
-XMSA folda nbias VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMSB foldb nbias VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* folding sinks, 12 uA each, so 10 uA runs in each cascode branch
+* The cascode's gm damps the current-buffer loop. At 2 uA it rang near 6 MHz
+* and the loop gain crossed unity three times.
+XMSA folda nbias VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMSB foldb nbias VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * folding cascodes
-XMCA first ncas folda VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMCB loadg ncas foldb VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMCA first ncas folda VSS sky130_fd_pr__nfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMCB loadg ncas foldb VSS sky130_fd_pr__nfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* load mirror, output on the INP side
-XMLA loada loadg VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMLB loadb loadg VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* load mirror at 10 uA, output on the INP side
+XMLA loada loadg VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMLB loadb loadg VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* load cascodes on the copies' line; loada is the low-impedance node that Cc feeds
-XMLCA first PCAS loada VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMLCB loadg PCAS loadb VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* load cascodes on the copies' line, loada is the low-impedance node that Cc feeds
+XMLCA first PCAS loada VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMLCB loadg PCAS loadb VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* second stage, PMOS common source at twice the load's W/L and an NMOS sink
+* second stage, 4 uA, PMOS common source at the load's current density and an NMOS sink
 XMO OUT first VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMOS OUT nbias VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
