@@ -2,41 +2,61 @@
 
 .subckt reuref_mirror VSS ISUM IBIAS IOUT0 IOUT1 IOUT2 IOUT3
 
-* main devices, four W 16 L 4 units a branch (256 um2) for 0.25% matching
+* main devices, eight W 16 L 8 units a branch (1024 um2) for 0.25% matching
 * sized at 85 C for 0.17 V of saturation at 50 uA
-XMR0 sref ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMR1 sref ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMR2 sref ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMR3 sref ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XM00 s0 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XM01 s0 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XM02 s0 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XM03 s0 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XM10 s1 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XM11 s1 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XM12 s1 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XM13 s1 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XM20 s2 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XM21 s2 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XM22 s2 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XM23 s2 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XM30 s3 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XM31 s3 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XM32 s3 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XM33 s3 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMR0 sref ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMR1 sref ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMR2 sref ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMR3 sref ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMR4 sref ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMR5 sref ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMR6 sref ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMR7 sref ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM00 s0 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM01 s0 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM02 s0 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM03 s0 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM04 s0 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM05 s0 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM06 s0 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM07 s0 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM10 s1 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM11 s1 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM12 s1 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM13 s1 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM14 s1 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM15 s1 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM16 s1 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM17 s1 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM20 s2 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM21 s2 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM22 s2 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM23 s2 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM24 s2 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM25 s2 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM26 s2 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM27 s2 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM30 s3 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM31 s3 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM32 s3 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM33 s3 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM34 s3 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM35 s3 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM36 s3 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM37 s3 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * dummies at the row ends
-XMD0 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMD1 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMD0 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMD1 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * cascodes, low-voltage connection: the reference cascode's drain is the gate line
-XMCR ISUM IBIAS sref VSS sky130_fd_pr__nfet_01v8 W=32 L=0.5 nf=2 ad=4.64 as=9.28 pd=16.58 ps=33.16
-XMC0 IOUT0 IBIAS s0 VSS sky130_fd_pr__nfet_01v8 W=32 L=0.5 nf=2 ad=4.64 as=9.28 pd=16.58 ps=33.16
-XMC1 IOUT1 IBIAS s1 VSS sky130_fd_pr__nfet_01v8 W=32 L=0.5 nf=2 ad=4.64 as=9.28 pd=16.58 ps=33.16
-XMC2 IOUT2 IBIAS s2 VSS sky130_fd_pr__nfet_01v8 W=32 L=0.5 nf=2 ad=4.64 as=9.28 pd=16.58 ps=33.16
-XMC3 IOUT3 IBIAS s3 VSS sky130_fd_pr__nfet_01v8 W=32 L=0.5 nf=2 ad=4.64 as=9.28 pd=16.58 ps=33.16
+XMCR ISUM IBIAS sref VSS sky130_fd_pr__nfet_01v8 W=64 L=1 nf=4 ad=9.28 as=13.92 pd=37.16 ps=55.74
+XMC0 IOUT0 IBIAS s0 VSS sky130_fd_pr__nfet_01v8 W=64 L=1 nf=4 ad=9.28 as=13.92 pd=37.16 ps=55.74
+XMC1 IOUT1 IBIAS s1 VSS sky130_fd_pr__nfet_01v8 W=64 L=1 nf=4 ad=9.28 as=13.92 pd=37.16 ps=55.74
+XMC2 IOUT2 IBIAS s2 VSS sky130_fd_pr__nfet_01v8 W=64 L=1 nf=4 ad=9.28 as=13.92 pd=37.16 ps=55.74
+XMC3 IOUT3 IBIAS s3 VSS sky130_fd_pr__nfet_01v8 W=64 L=1 nf=4 ad=9.28 as=13.92 pd=37.16 ps=55.74
 
-* cascode bias, 4 uA into a long diode a little above one Vgs
-XMNB IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* cascode bias, 4 uA into a narrow diode, puts about 0.24 V across the main devices at tt
+XMNB IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * gate line decoupling to VSS, and the cascode line too because its Cgd reaches every tail
 XCb VSS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
