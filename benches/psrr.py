@@ -1,0 +1,32 @@
+"""Tail ripple for 100 mV on the supply: the AC sweep, then each sine transient."""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from reuref import figures
+
+RIPPLE_RUNS = 4
+
+run = Path(os.environ.get("SIGNOFF_DIR", "."))
+tails = [f"i(vhold{branch})" for branch in range(4)]
+
+# small signal
+operating_point = figures.read_table(run / "psrr_op.txt")
+sweep = figures.read_table(run / "psrr_ac.txt")
+worst = max(figures.ac_ripple_pct(figures.column(sweep, tail), -figures.column(operating_point, tail)[0])
+            for tail in tails)
+print(f"ripple_pct = {worst:.4f}  ac, 1 kHz to 500 MHz")
+
+# transients
+runs = figures.read_table(run / "psrr_runs.txt")
+frequencies, settles = figures.column(runs, "frequency"), figures.column(runs, "settle")
+if len(frequencies) != RIPPLE_RUNS:
+    raise SystemExit(f"psrr_runs.txt lists {len(frequencies)} transients, not {RIPPLE_RUNS}")
+
+for index, (frequency, settle) in enumerate(zip(frequencies, settles)):
+    table = figures.read_table(run / f"psrr_tran{index}.txt")
+    time = figures.column(table, "time")
+    worst = max(figures.tran_ripple_pct(time, -figures.column(table, tail), 1 / frequency, settle) for tail in tails)
+    print(f"ripple_pct = {worst:.4f}  sine at {frequency:.4g} Hz")

@@ -1,0 +1,63 @@
+reuref supply ripple testbench
+.include ../netlist/reuref.spice
+
+.param vdd=1.8 code=8
+.param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}
+.param bit2={floor(code/4)-2*floor(code/8)} bit3={floor(code/8)-2*floor(code/16)}
+.param ripple_hz=1e3
+
+* supply with ripple, trim pins following it as a driver on VDD would
+Vsupply vdd 0 dc {vdd} ac 1 sin({vdd} 0.1 {ripple_hz})
+Etrim0 trim0_drive 0 vdd 0 {bit0}
+Etrim1 trim1_drive 0 vdd 0 {bit1}
+Etrim2 trim2_drive 0 vdd 0 {bit2}
+Etrim3 trim3_drive 0 vdd 0 {bit3}
+Rtrim0 trim0_drive trim0 1k
+Rtrim1 trim1_drive trim1 1k
+Rtrim2 trim2_drive trim2 1k
+Rtrim3 trim3_drive trim3 1k
+
+* tail loads
+Vhold0 hold0 0 dc 0.85
+Vhold1 hold1 0 dc 0.85
+Vhold2 hold2 0 dc 0.85
+Vhold3 hold3 0 dc 0.85
+Rload0 hold0 iout0 50
+Rload1 hold1 iout1 50
+Rload2 hold2 iout2 50
+Rload3 hold3 iout3 50
+
+xdut vdd 0 iout0 iout1 iout2 iout3 trim0 trim1 trim2 trim3 reuref
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* small signal
+op
+wrdata psrr_op.txt i(vhold0) i(vhold1) i(vhold2) i(vhold3)
+ac dec 10 1k 500meg
+wrdata psrr_ac.txt i(vhold0) i(vhold1) i(vhold2) i(vhold3)
+
+* 100 mV sine on the supply
+* 1.57 MHz is the loop's crossover at tt, code 8, 27 C and 1.8 V (loop bench).
+* Vectors made in the const plot stay in view after each new transient.
+setplot const
+compose ripple_freqs values 1e3 1e5 1.57e6 1e7
+compose ripple_periods values 2 5 20 20
+let settle = 20e-6
+echo frequency settle > psrr_runs.txt
+let run = 0
+while run < length(ripple_freqs)
+  let freq = ripple_freqs[run]
+  let step = 1 / freq / 100
+  let stop = settle + ripple_periods[run] / freq
+  alterparam ripple_hz = $&freq
+  reset
+  tran $&step $&stop 0 $&step
+  set file = "psrr_tran{$&run}.txt"
+  wrdata $file v(vdd) i(vhold0) i(vhold1) i(vhold2) i(vhold3)
+  echo $&freq $&settle >> psrr_runs.txt
+  let run = run + 1
+end
+.endc

@@ -1,0 +1,39 @@
+"""Tail error 50 us after the supply reaches 1.62 V, and the start-up current left once released."""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from reuref import figures
+
+RAMPS = 2
+LOWEST_SUPPLY = 1.62
+CHECK_DELAY = 50e-6
+FINAL_WINDOW = 10e-6
+INJECTION = "@m.xdut.xstartup.xminject.msky130_fd_pr__nfet_01v8[id]"
+CORE_DIODE = "@m.xdut.xptat.xm1.msky130_fd_pr__nfet_01v8[id]"
+
+run = Path(os.environ.get("SIGNOFF_DIR", "."))
+runs = figures.read_table(run / "startup_runs.txt")
+starts, ramps, supplies = (figures.column(runs, name) for name in ("ramp_start", "ramp_time", "vdd"))
+if len(ramps) != RAMPS:
+    raise SystemExit(f"startup_runs.txt lists {len(ramps)} ramps, not {RAMPS}")
+
+for index, (start, ramp, supply) in enumerate(zip(starts, ramps, supplies)):
+    table = figures.read_table(run / f"startup_tran{index}.txt")
+    time = figures.column(table, "time")
+    check = start + ramp * LOWEST_SUPPLY / supply + CHECK_DELAY
+    end = time[-1]
+
+    for branch in range(4):
+        tail = -figures.column(table, f"i(vhold{branch})")
+        final = figures.mean_over(time, tail, end - FINAL_WINDOW, end)
+        error = figures.settle_error_pct(figures.value_at(time, tail, check), final)
+        print(f"settle_error_pct = {error:.4f}  tail {branch}, {ramp * 1e6:g} us ramp")
+
+    injection = figures.mean_over(time, figures.column(table, INJECTION), end - FINAL_WINDOW, end)
+    core = figures.mean_over(time, figures.column(table, CORE_DIODE), end - FINAL_WINDOW, end)
+    if not core > 0:
+        raise SystemExit(f"the core's diode carries {core:g} A at the end of the {ramp * 1e6:g} us ramp")
+    print(f"released_pct = {injection / core * 100:.4g}  {ramp * 1e6:g} us ramp")

@@ -1,0 +1,70 @@
+"""Trim bench of reuref, run by signoff as a command bench."""
+
+import os
+import sys
+from pathlib import Path
+
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+import numpy as np
+
+from reuref import trim
+from reuref.spice import SpiceError
+
+NOMINAL = {"supply": 1.8, "temperature": 27.0, "hold": 0.85}
+HOLDS = (0.5, 1.2)
+
+
+def code_table(fixture, **settings):
+    fixture.set(**settings)
+    return fixture.code_table()
+
+
+def main():
+    fixture = trim.Fixture.from_environment("trim")
+    supply = fixture.supply
+    figures = []
+
+    # every code at 27 C and 1.8 V, then at the run's supply
+    nominal = code_table(fixture, **NOMINAL)
+    code = trim.choose_code(lambda trial: nominal[trial].sum())
+    at_supply = nominal if supply == NOMINAL["supply"] else code_table(fixture, supply=supply)
+
+    figures.append(("reach_pct", trim.reach_pct(nominal.mean(axis=1))))
+    for table in (nominal, at_supply):
+        means = table.mean(axis=1)
+        steps = trim.step_pct(means)
+        figures += [("span_pct", trim.span_pct(means)), ("step_pct", steps.min()), ("step_pct", steps.max())]
+
+    figures += [("untrimmed_error_pct", error) for error in trim.branch_error_pct(at_supply[8])]
+
+    # chosen code over temperature, at both ends of the tail range
+    # Every sweep point is solved from scratch in ngspice's HSPICE mode, so 7.5 C steps keep the run short.
+    fixture.set(code=code, supply=supply)
+    sweeps = []
+    for hold in HOLDS:
+        fixture.set(hold=hold)
+        temperatures, currents = fixture.sweep_temperature(trim.COLD, trim.HOT, 7.5)
+        sweeps.append(currents)
+    highest, lowest = trim.error_extremes(sweeps)
+    figures += [("branch_error_pct", error) for pair in zip(highest, lowest) for error in pair]
+    figures += [("drift_ppm", drift) for drift in trim.worst_drift_ppm(temperatures, sweeps)]
+
+    # The sweeps and alters must leave the die as it was, mismatch draw and temperature alike.
+    again = fixture.tails(code=8, **NOMINAL)
+    if not np.allclose(again, nominal[8], rtol=1e-6, atol=0):
+        raise SpiceError(f"code 8 reads {again} at the end, {nominal[8]} at the start")
+    fixture.close()
+    fixture.report_fallbacks()
+
+    print(f"code = {code}")
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SpiceError, trim.MeasureError, OSError) as error:
+        sys.exit(f"trim bench failed: {error}")

@@ -1,0 +1,29 @@
+Design failures
+===============
+
+Each entry is a failure met while building reuref, with its cause and the fix. Figures are from schematic simulations at the corner named.
+
+Start-up pull-up had no model
+-----------------------------
+
+The first start-up pull-up was a pfet_01v8_lvt of W 0.42 um and L 30 um, and ngspice stopped with "could not find a valid modelname". The kit bins the 1.8 V devices up to L = 20.2 um. The pull-up is now L = 20 um, which still keeps its current under 1 uA.
+
+Sum ratio too PTAT
+------------------
+
+The first sum used 13 PTAT units against 12 CTAT units, and the tail rose from 47.6 to 49.7 uA between -20 and 85 C (about 400 ppm/C, tt, code 8). The PTAT and CTAT shares have nearly equal and opposite slopes once the resistor drift is divided out, so the tail is flat when the two shares are about equal. A sweep of unit counts gave 12 PTAT units against 15 CTAT units as the flattest box at tt (36 ppm/C).
+
+Trim range used up by the resistor corner
+-----------------------------------------
+
+With I_mid at 51.6 uA at tt, the ff corner with low resistance gave I_mid = 60.1 uA, and code 0 still gave 50.4 uA, so a die there could not be trimmed down to 50 uA. The ss corner with high resistance gave 45.4 uA. Every R1 and R2 unit (and the tap units) was lengthened by 3%, which centres I_mid at 50.0 uA (tt) and leaves 2.3% of reach beyond 50 uA at both resistor corners.
+
+Loop phase margin of 32 degrees
+-------------------------------
+
+With a 1 pF current-buffer capacitor the CTAT loop crossed over at 5 MHz with 32 degrees of margin at tt, and the supply-ripple sweep peaked at 97% near 5 MHz. The crossover was too close to the poles of the R2 node and of cbias. Cc was raised to about 4 pF (MIM, 45 x 45 um), which moves the crossover to 1.5 MHz with about 90 degrees at every corner (loop broken with an LC pair, a quick check before the injection bench).
+
+Supply ripple through a VSS-referenced Miller capacitor
+-------------------------------------------------------
+
+Cc first went from cbias to the NMOS folding node. That node is held to VSS, so between the loop's dominant pole and the decoupling pole Cc held cbias to VSS, and the supply ripple appeared across the pass PMOS and its copies (up to 77% of the tail at 7 MHz for 100 mV, tt). The load mirror got PMOS cascodes on the pcas line, and Cc now goes into the source of the output-side PMOS cascode, which follows VDD. With the decoupling of pbias, pcas and cbias raised to about 3 pF each, the AC peak fell to 1.4% at 12 MHz (tt, code 8), still over the 1% limit.

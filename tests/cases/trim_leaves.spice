@@ -1,0 +1,1 @@
+* the stand-in top cell is flat, so there are no leaves
