@@ -27,3 +27,18 @@ Supply ripple through a VSS-referenced Miller capacitor
 -------------------------------------------------------
 
 Cc first went from cbias to the NMOS folding node. That node is held to VSS, so between the loop's dominant pole and the decoupling pole Cc held cbias to VSS, and the supply ripple appeared across the pass PMOS and its copies (up to 77% of the tail at 7 MHz for 100 mV, tt). The load mirror got PMOS cascodes on the pcas line, and Cc now goes into the source of the output-side PMOS cascode, which follows VDD. With the decoupling of pbias, pcas and cbias raised to about 3 pF each, the AC peak fell to 1.4% at 12 MHz (tt, code 8), still over the 1% limit.
+
+Core stuck at zero at ss_cold
+-----------------------------
+
+The first pcas line was a PMOS diode fed by an NMOS sink on NGATE, the core's own gate. At power-up the start-up pulled pbias down, but with NGATE low the sink carried nothing, pcas floated near VDD and shut the cascode of MP1, so NGATE could never rise. The core stayed off at ss_cold (every tail at about 1 nA, XMinject on at 82 uA) and came up 50 to 100 us late at tt. The pcas sink now copies the ncasn diode, which is itself a pbias copy, so pulling pbias down also brings up pcas. The start-up row now passes at every corner (worst -0.015%, ss_cold, code 0).
+
+Three unity crossings in the CTAT loop
+--------------------------------------
+
+The injection bench found the loop gain crossing unity three times at code 0 and -20 C, with -12.8 degrees at the last crossing (tt) and -30.6 degrees at ss_cold. The current-buffer loop (Cc, the load cascode, the second stage) rang near 6 MHz because the load cascode ran at 2 uA. The folding sinks now carry 12 uA, so 10 uA runs in each cascode branch, and the worst margin is 66.6 degrees (ss_cold, code 0, -20 C, 1.98 V).
+
+Tail mirror in triode
+---------------------
+
+The first cascode bias put only 0.11 V across the main devices of the tail mirror, which left them in triode. Each tail moved from 49.87 to 50.82 uA between 0.5 and 1.2 V (about 0.7 MOhm), and the matching bench read 1.9% at tt before any mismatch. The bias diode is now narrower (W 0.7, L 4, about 0.24 V across the main devices at tt), the cascodes are W 64, L 1, and the main devices are eight W 16, L 8 units a branch. A tail now moves by 0.04 to 0.085% between 0.5 and 1.2 V, and the worst pair over 30 samples is 0.54%.
