@@ -41,4 +41,4 @@ The injection bench found the loop gain crossing unity three times at code 0 and
 Tail mirror in triode
 ---------------------
 
-The first cascode bias put only 0.11 V across the main devices of the tail mirror, which left them in triode. Each tail moved from 49.87 to 50.82 uA between 0.5 and 1.2 V (about 0.7 MOhm), and the matching bench read 1.9% at tt before any mismatch. The bias diode is now narrower (W 0.7, L 4, about 0.24 V across the main devices at tt), the cascodes are W 64, L 1, and the main devices are eight W 16, L 8 units a branch. A tail now moves by 0.04 to 0.085% between 0.5 and 1.2 V, and the worst pair over 30 samples is 0.54%.
+The first cascode bias put only 0.11 V across the main devices of the tail mirror, which left them in triode. Each tail moved from 49.87 to 50.82 uA between 0.5 and 1.2 V (about 0.7 MOhm), and the matching bench read 1.9% at tt before any mismatch. The bias diode is now narrower (W 1, L 4, about 0.24 V across the main devices at tt), the cascodes are W 64, L 1, and the main devices are eight W 16, L 8 units a branch. A tail now moves by 0.04 to 0.085% between 0.5 and 1.2 V, and the worst pair over 30 samples is 0.54%.
