@@ -42,3 +42,8 @@ Tail mirror in triode
 ---------------------
 
 The first cascode bias put only 0.11 V across the main devices of the tail mirror, which left them in triode. Each tail moved from 49.87 to 50.82 uA between 0.5 and 1.2 V (about 0.7 MOhm), and the matching bench read 1.9% at tt before any mismatch. The bias diode is now narrower (W 1, L 4, about 0.24 V across the main devices at tt), the cascodes are W 64, L 1, and the main devices are eight W 16, L 8 units a branch. A tail now moves by 0.04 to 0.085% between 0.5 and 1.2 V, and the worst pair over 30 samples is 0.54%.
+
+Trim step over 2.2% in the mismatch run
+---------------------------------------
+
+The step grew from 2.145% at code 0 to 2.186% at code 15 (tt), because the core's moderate inversion and the pnp's V_T ln(1 + s) make the tail grow a little faster than the DAC conductance. Mismatch then moved every step of a die up or down together by up to 0.03 points, and 19 of 299 step values in the tt mismatch run went over 2.2% (worst 2.219%). The common shift follows the PTAT core's offset, which changes how far the core sits from weak inversion. A series resistor of about 3% of each DAC (R1: w 4, l 2; R2: w 1, l 2) bends the conductance the other way, and the base legs were retuned, so the nominal step is now flat at 2.138 to 2.155% with the span at 16.11% (tt, schematic).
