@@ -100,7 +100,7 @@ The plan of reuref was read against the specification before any netlist was wri
    * - R18
      - The resistor corner uses most of the trim range. With I_mid near 60 uA at ff and low resistance, code 0 already gives 50.3 uA, so a die a few percent high can't be trimmed, and the budget had no line for it.
      - serious
-     - I_mid was centred between the resistor corners by lengthening every R1 and R2 unit by 3%, which leaves 2.3% of reach beyond 50 uA at both corners (schematic, trim at 27 C). A reach of 3 sigma of the I_mid mismatch beyond the corners is not met with four bits of at most 2.2%, and stays open as the project row trim_reach.
+     - I_mid was centred between the resistor corners by lengthening every R1 and R2 unit by 3%, which leaves 2.26% (ff_hot) and 2.46% (ss_cold) of reach beyond 50 uA (schematic, trim at 27 C). A reach of 3 sigma of the I_mid mismatch beyond the corners is not met with four bits of at most 2.2%, and stays open as the project row trim_reach.
      - trim_reach, accuracy at ss_cold and ff_hot
    * - R19
      - The trim search compares one tail with its threshold, while the accuracy bench chose the code from the mean of four. A tail trimmed by the logic can differ from the others by the full pair difference, which takes the budget to 5.2 to 5.5%.

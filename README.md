@@ -45,7 +45,7 @@ The top, netlist/reuref.spice, instantiates the seven leaves and nothing else.
 
 ## Trim
 
-The code follows conductance, so each step adds about 2.15% of I_mid, the mean of codes 7 and 8, and the end codes reach a little over 16% below and above it. The code is chosen once per die at 27 C and 1.8 V with the tails held at 0.85 V, by successive approximation, MSB first: a trial bit is kept when the sum of the four tails is not above 4 x (50 uA + half a nominal step), the nominal step being 2.15% of 50 uA. The trim bench uses this rule, and the trim-search logic must compare the same sum against the same threshold, because a search on one tail would leave the other three off by their pair difference. The code is then held over supply, temperature and output voltage.
+The code follows conductance, so each step adds about 2.15% of I_mid, the mean of codes 7 and 8, and the end codes reach a little over 16% below and above it. A series resistor of about 3% on each DAC makes the conductance grow slightly slower than the code, which cancels the small convexity of the core, so the step is flat within 0.02 points from code 0 to 15. The code is chosen once per die at 27 C and 1.8 V with the tails held at 0.85 V, by successive approximation, MSB first: a trial bit is kept when the sum of the four tails is not above 4 x (50 uA + half a nominal step), the nominal step being 2.15% of 50 uA. The trim bench uses this rule, and the trim-search logic must compare the same sum against the same threshold, because a search on one tail would leave the other three off by their pair difference. The code is then held over supply, temperature and output voltage.
 
 ## Results
 
@@ -53,24 +53,24 @@ Figures are from `signoff run signoff/reuref.toml` on the schematic (the run's s
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| function_typical, tail after power-up | +-5% | 0.86% | tt | met |
-| function, tail after power-up | +-5% | 0.86% | tt | met |
-| accuracy, branch after trim | +-5% | 1.03% | tt, 1.98 V | met |
-| accuracy_mismatch | +-5% | -1.94% | tt, 1.62 V, sample 2 | met |
-| matching, worst pair | 1.5% | 0.54% | tt, sample 10 | met |
-| drift, box method | 250 ppm/C | 43 ppm/C | ff_hot, 1.62 V | met (also the 100 ppm/C stretch row) |
-| trim_span | at least 16% | 16.15% | ff_hot, 1.98 V | met |
-| trim_step | 0 to 2.2% | 2.189% | ss_cold, 1.62 V | met |
-| trim_step_mismatch | 0 to 2.2% | 2.219% | tt, 1.62 V, sample 19 | open |
+| function_typical, tail after power-up | +-5% | 0.90% | tt | met |
+| function, tail after power-up | +-5% | 0.90% | tt | met |
+| accuracy, branch after trim | +-5% | 1.08% | tt, 1.98 V | met |
+| accuracy_mismatch | +-5% | -1.83% | tt, 1.62 V, sample 13 | met |
+| matching, worst pair | 1.5% | 0.44% | tt, sample 6 | met |
+| drift, box method | 250 ppm/C | 49 ppm/C | ff_hot, 1.62 V | met (also the 100 ppm/C stretch row) |
+| trim_span | at least 16% | 16.10% | ff_hot, 1.98 V | met |
+| trim_step | 0 to 2.2% | 2.157% | ss_cold, 1.62 V | met |
+| trim_step_mismatch | 0 to 2.2% | 2.181% | tt, 1.62 V, sample 29 | met |
 | spread_before_trim (reported) | none | -11.0 to 17.9% | ss_cold, ff_hot | reported |
-| spread_before_trim_mismatch (reported) | none | -2.3 to 5.0% | tt samples | reported |
-| supply_ripple | 1% | 1.67% | ss_cold, 1.57 MHz sine | open |
-| startup | +-1% | -0.015% | ss_cold, code 0 | met |
-| phase_margin | at least 50 deg | 66.6 deg | ss_cold, code 0, -20 C, 1.98 V | met |
-| supply_current | 520 uA | 407 uA | tt, code 15 | met |
+| spread_before_trim_mismatch (reported) | none | -2.5 to 5.6% | tt samples | reported |
+| supply_ripple | 1% | 1.66% | ss_cold, 1.57 MHz sine | open |
+| startup | +-1% | -0.018% | ss_cold, code 0 | met |
+| phase_margin | at least 50 deg | 67.1 deg | ss_cold, code 0, -20 C, 1.98 V | met |
+| supply_current | 520 uA | 406 uA | tt, code 15 | met |
 | noise_stretch (stretch) | 0.1% | 0.144% | ff_hot | missed, gates nothing |
-| startup_release (project) | 0.1% of I_P | 3.4e-5% | ff_hot | met |
-| trim_reach (project) | at least 5.5% | 2.3% | ss_cold, ff_hot | open |
+| startup_release (project) | 0.1% of I_P | 3.4e-5% | ff_hot, code 0 | met |
+| trim_reach (project) | at least 5.5% | 2.26% | ff_hot, 1.62 V | open |
 | model_agreement, logic_*, flow_* | | | | not built yet |
 
 The open items, with their reasons, are listed in signoff/pending, which CI prints.
@@ -93,11 +93,11 @@ The project needs ngspice 45 with libngspice, Python 3 with numpy and pytest, GN
 
 ## Run times
 
-Measured in one `signoff run` on 8 cores (96 CPU-minutes, 13 minutes of wall time), before the trim bench's temperature step went from 5 to 7.5 C.
+Measured in one `signoff run` on 8 cores (84 CPU-minutes, 11 minutes of wall time).
 
 | Bench | Runs | Seconds a run |
 |---|---|---|
-| trim | 99 (9 corner runs, 90 mismatch runs) | 56 |
+| trim | 99 (9 corner runs, 90 mismatch runs) | about 45 |
 | tails | 3 | 16 |
 | psrr | 3 | 69 |
 | startup | 6 | 12 |
@@ -106,7 +106,7 @@ Measured in one `signoff run` on 8 cores (96 CPU-minutes, 13 minutes of wall tim
 | noise | 3 | 8 |
 | supply | 2 | 4 |
 
-ngspice runs the kit's models in its HSPICE mode, as signoff does, and in that mode every point of a dc sweep is solved from scratch with gmin stepping, which is why the trim bench dominates.
+ngspice runs the kit's models in its HSPICE mode, as signoff does, and in that mode every point of a dc sweep is solved from scratch with gmin stepping, which is why the trim bench dominates. On a 2-core machine the whole run takes about 45 minutes.
 
 ## Documents
 
