@@ -64,7 +64,7 @@ Figures are from `signoff run signoff/reuref.toml` on the schematic (the run's s
 | trim_step_mismatch | 0 to 2.2% | 2.181% | tt, 1.62 V, sample 29 | met |
 | spread_before_trim (reported) | none | -11.0 to 17.9% | ss_cold, ff_hot | reported |
 | spread_before_trim_mismatch (reported) | none | -2.5 to 5.6% | tt samples | reported |
-| supply_ripple | 1% | 1.66% | ss_cold, 1.57 MHz sine | open |
+| supply_ripple | 1% | 1.63% | ss_cold, AC sweep | open |
 | startup | +-1% | -0.018% | ss_cold, code 0 | met |
 | phase_margin | at least 50 deg | 67.1 deg | ss_cold, code 0, -20 C, 1.98 V | met |
 | supply_current | 520 uA | 406 uA | tt, code 15 | met |
