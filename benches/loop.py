@@ -12,6 +12,9 @@ from reuref import figures
 
 run = Path(os.environ.get("SIGNOFF_DIR", "."))
 
+operating_point = figures.read_table(run / "loop_op.txt")
+figures.running([-figures.column(operating_point, f"i(vhold{branch})")[0] for branch in range(4)], "loop operating point")
+
 voltage_run = figures.read_table(run / "loop_voltage.txt")
 current_run = figures.read_table(run / "loop_current.txt")
 freq = figures.column(voltage_run, "frequency")

@@ -46,6 +46,9 @@ Iprobe 0 cbias dc 0 ac 0
 set wr_singlescale
 set wr_vecnames
 
+op
+wrdata loop_op.txt i(vhold0) i(vhold1) i(vhold2) i(vhold3)
+
 ac dec 20 1 1g
 wrdata loop_voltage.txt v(ampout) v(cbias)
 

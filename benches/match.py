@@ -14,6 +14,6 @@ for arrangement in ("low", "high", "mixed"):
     table = figures.read_table(run / f"match_{arrangement}.txt")
     # Each hold source delivers its tail, so ngspice reads it negative.
     currents = [-figures.column(table, f"i(vhold{branch})")[0] for branch in range(4)]
-    worst = max(worst, figures.pair_diff_pct(currents))
+    worst = max(worst, figures.pair_diff_pct(figures.running(currents, arrangement)))
 
 print(f"pair_diff_pct = {worst:.4f}")

@@ -14,6 +14,9 @@ POLY = re.compile(r"onoise_total_r\.xdut\.\S+\.r(head|body)")
 
 run = Path(os.environ.get("SIGNOFF_DIR", "."))
 
+operating_point = figures.read_table(run / "noise_op.txt")
+figures.running([-figures.column(operating_point, f"i(vhold{branch})")[0] for branch in range(4)], "noise operating point")
+
 for branch in range(4):
     spectrum = figures.read_table(run / f"noise_spectrum{branch}.txt")
     rms = figures.rms_noise(figures.column(spectrum, "frequency"), figures.column(spectrum, "onoise_spectrum"))

@@ -42,6 +42,9 @@ xdut vdd 0 iout0 iout1 iout2 iout3 trim0 trim1 trim2 trim3 reuref
 set wr_singlescale
 set wr_vecnames
 
+op
+wrdata noise_op.txt i(vhold0) i(vhold1) i(vhold2) i(vhold3)
+
 noise v(noise0) vsupply dec 100 1k 100meg 1
 print all > noise_total0.txt
 setplot noise1

@@ -15,6 +15,7 @@ tails = [f"i(vhold{branch})" for branch in range(4)]
 # small signal
 operating_point = figures.read_table(run / "psrr_op.txt")
 sweep = figures.read_table(run / "psrr_ac.txt")
+figures.running([-figures.column(operating_point, tail)[0] for tail in tails], "psrr operating point")
 worst = max(figures.ac_ripple_pct(figures.column(sweep, tail), -figures.column(operating_point, tail)[0])
             for tail in tails)
 print(f"ripple_pct = {worst:.4f}  ac, 1 kHz to 500 MHz")

@@ -15,7 +15,8 @@ time = figures.column(table, "time")
 end = time[-1]
 
 # Every source delivers current here, so ngspice reads each negative.
-sources = ["i(vsupply)"] + [f"i(vhold{branch})" for branch in range(4)]
-total = sum(figures.mean_over(time, -figures.column(table, source), end - FINAL_WINDOW, end) for source in sources)
+tails = [figures.mean_over(time, -figures.column(table, f"i(vhold{branch})"), end - FINAL_WINDOW, end) for branch in range(4)]
+supply = figures.mean_over(time, -figures.column(table, "i(vsupply)"), end - FINAL_WINDOW, end)
+total = supply + sum(figures.running(tails, "supply run"))
 
 print(f"idd_ua = {total * 1e6:.3f}")

@@ -2,12 +2,12 @@
 
 .subckt reuref_amp VDD VSS PBIAS PCAS INP INN OUT
 
-* tail, two pbias units (4 uA), no cascode because the inputs sit at 0.35 V under a 1.52 V trough
+* tail, two pbias units (4 uA), no cascode because the inputs sit near 0.33 V under a 1.52 V trough
 XMTa tail PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMTb tail PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * input pair, two interleaved units a side, bulk on the tail for headroom
-* long L keeps gm near 40 uS, so the Miller capacitor stays small
+* long L keeps each side's gm near 13 uS (tt), so the Miller capacitor stays at 4 pF
 XMIA1 folda INP tail tail sky130_fd_pr__pfet_01v8_lvt W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMIB1 foldb INN tail tail sky130_fd_pr__pfet_01v8_lvt W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMIA2 folda INP tail tail sky130_fd_pr__pfet_01v8_lvt W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -3,7 +3,7 @@
 .subckt reuref_mirror VSS ISUM IBIAS IOUT0 IOUT1 IOUT2 IOUT3
 
 * main devices, eight W 16 L 8 units a branch (1024 um2) for 0.25% matching
-* sized at 85 C for 0.17 V of saturation at 50 uA
+* Vdsat is 0.15 V at tt and 0.19 V at ff_hot, under the 0.24 to 0.32 V that the cascode bias leaves
 XMR0 sref ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMR1 sref ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMR2 sref ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -48,7 +48,8 @@ XM37 s3 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 p
 XMD0 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMD1 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* cascodes, low-voltage connection: the reference cascode's drain is the gate line
+* cascodes in the low-voltage connection, the reference cascode's drain is the gate line
+* W 64 L 1 for output resistance, a tail moves under 0.1% between 0.5 and 1.2 V
 XMCR ISUM IBIAS sref VSS sky130_fd_pr__nfet_01v8 W=64 L=1 nf=4 ad=9.28 as=13.92 pd=37.16 ps=55.74
 XMC0 IOUT0 IBIAS s0 VSS sky130_fd_pr__nfet_01v8 W=64 L=1 nf=4 ad=9.28 as=13.92 pd=37.16 ps=55.74
 XMC1 IOUT1 IBIAS s1 VSS sky130_fd_pr__nfet_01v8 W=64 L=1 nf=4 ad=9.28 as=13.92 pd=37.16 ps=55.74

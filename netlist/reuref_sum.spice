@@ -34,6 +34,7 @@ XMB13 copy CBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=
 XMB14 copy CBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * one cascode for both shares, so every copy sees the same drain voltage
+* W 100 keeps its Vsg low at 50 uA, which leaves the copies in saturation at the 1.52 V trough
 XMSC ISUM PCAS copy VDD sky130_fd_pr__pfet_01v8_lvt W=100 L=0.5 nf=5 ad=8.7 as=11.6 pd=42.9 ps=60.06
 
 * 4 uA PTAT copy for the tail mirror's cascode bias

@@ -130,6 +130,22 @@ def mean_over(time, values, start, stop):
     return _integral(window_values, window_time) / (stop - start)
 
 
+# Running state
+
+def running(currents, what="tails"):
+    """The tail currents unchanged, or an error when any is under STARTED_CURRENT.
+
+    A circuit stuck at zero reads as well matched, quiet and frugal, so every figure
+    taken at an operating point first checks that the tails run.
+    """
+    currents = np.asarray([float(current) for current in np.ravel(currents)])
+    if currents.size == 0 or not np.all(np.isfinite(currents)):
+        raise FigureError(f"{what}: no finite tail currents")
+    if np.any(currents < STARTED_CURRENT):
+        raise FigureError(f"{what}: a tail is at {currents.min():g} A, under {STARTED_CURRENT:g} A, so the circuit is not running")
+    return currents
+
+
 # Matching
 
 def pair_diff_pct(currents):

@@ -236,3 +236,26 @@ def test_flicker_noise_integrates_to_log_ratio():
 def test_noise_needs_rising_frequency():
     with pytest.raises(FigureError):
         figures.rms_noise([1e3, 1e3, 1e4], [1e-12, 1e-12, 1e-12])
+
+
+# running state
+
+def test_running_passes_working_tails_through():
+    tails = [49.8e-6, 50.1e-6, 50.0e-6, 50.3e-6]
+    assert figures.running(tails) == pytest.approx(tails, rel=1e-12)
+
+
+@pytest.mark.parametrize("tails", [[1e-9, 50e-6, 50e-6, 50e-6], [50e-6, 50e-6, 50e-6, 24.9e-6], [1e-9] * 4])
+def test_running_rejects_a_stuck_tail_in_any_place(tails):
+    with pytest.raises(FigureError, match="not running"):
+        figures.running(tails)
+
+
+def test_running_keeps_the_edge():
+    assert figures.running([25e-6, 50e-6])[0] == 25e-6
+
+
+@pytest.mark.parametrize("tails", [[], [math.nan, 50e-6], [math.inf], ["garbled"]])
+def test_running_garbled(tails):
+    with pytest.raises((FigureError, ValueError)):
+        figures.running(tails)
