@@ -2,7 +2,7 @@
 
 .subckt reuref_sum VDD VSS PBIAS PCAS CBIAS ISUM IBIAS
 
-* PTAT share, twelve 2 uA pbias units; 12:15 against the CTAT share gave the flattest box at tt
+* PTAT share, twelve 2 uA pbias units, as 12:15 against the CTAT share gave the flattest box at tt
 XMA00 copy PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMA01 copy PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMA02 copy PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
