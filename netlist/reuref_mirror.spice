@@ -63,8 +63,4 @@ XMNB IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58
 XCb VSS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XCg VSS ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* wire loads
-Cw_isum ISUM VSS 40f
-Cw_ibias IBIAS VSS 20f
-
 .ends reuref_mirror
