@@ -40,10 +40,10 @@ ac dec 10 1k 500meg
 wrdata psrr_ac.txt i(vhold0) i(vhold1) i(vhold2) i(vhold3)
 
 * 100 mV sine on the supply
-* 1.32 MHz is the loop's crossover at tt, code 8, 27 C and 1.8 V (loop bench).
+* 1.33 MHz is the loop's crossover at tt, code 8, 27 C and 1.8 V (loop bench).
 * Vectors made in the const plot stay in view after each new transient.
 setplot const
-compose ripple_freqs values 1e3 1e5 1.32e6 1e7
+compose ripple_freqs values 1e3 1e5 1.33e6 1e7
 compose ripple_periods values 2 5 20 20
 let settle = 20e-6
 echo frequency settle > psrr_runs.txt

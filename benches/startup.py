@@ -12,7 +12,7 @@ LOWEST_SUPPLY = 1.62
 CHECK_DELAY = 50e-6
 FINAL_WINDOW = 10e-6
 INJECTION = "@m.xdut.xstartup.xminject.msky130_fd_pr__nfet_01v8[id]"
-CORE_DIODE = "@m.xdut.xptat.xm1.msky130_fd_pr__nfet_01v8[id]"
+FEED = [f"@m.xdut.xctat.xmf{unit}.msky130_fd_pr__pfet_01v8_lvt[id]" for unit in "abcde"]
 
 run = Path(os.environ.get("SIGNOFF_DIR", "."))
 runs = figures.read_table(run / "startup_runs.txt")
@@ -31,9 +31,10 @@ for index, (start, ramp, supply) in enumerate(zip(starts, ramps, supplies)):
         final = figures.mean_over(time, tail, end - FINAL_WINDOW, end)
         error = figures.settle_error_pct(figures.value_at(time, tail, check), final)
         print(f"settle_error_pct = {error:.4f}  tail {branch}, {ramp * 1e6:g} us ramp")
+        print(f"overshoot_pct = {figures.overshoot_pct(time, tail, final):.4g}  tail {branch}, {ramp * 1e6:g} us ramp")
 
     injection = figures.mean_over(time, figures.column(table, INJECTION), end - FINAL_WINDOW, end)
-    core = figures.mean_over(time, figures.column(table, CORE_DIODE), end - FINAL_WINDOW, end)
+    core = sum(figures.mean_over(time, figures.column(table, unit), end - FINAL_WINDOW, end) for unit in FEED)
     if not core > 0:
-        raise SystemExit(f"the core's diode carries {core:g} A at the end of the {ramp * 1e6:g} us ramp")
+        raise SystemExit(f"the pnp feed carries {core:g} A at the end of the {ramp * 1e6:g} us ramp")
     print(f"released_pct = {injection / core * 100:.4g}  {ramp * 1e6:g} us ramp")

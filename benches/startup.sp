@@ -30,11 +30,18 @@ Rload3 hold3 iout3 50
 
 xdut vdd 0 iout0 iout1 iout2 iout3 trim0 trim1 trim2 trim3 reuref
 
-* Injection device and core diode are read by name, so a renamed one stops the run
-* with "no such vector" instead of reading zero.
+* Injection device and the pnp feed are read by name, so a renamed one stops the run
+* with "no such vector" instead of reading zero. The feed's five units carry I_P. The core's
+* own devices are not read, because its layout is extracted and renumbers them.
 .save v(vdd) i(vhold0) i(vhold1) i(vhold2) i(vhold3)
 .save @m.xdut.xstartup.xminject.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xptat.xm1.msky130_fd_pr__nfet_01v8[id]
+.save @m.xdut.xctat.xmfa.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xctat.xmfb.msky130_fd_pr__pfet_01v8_lvt[id]
+.save @m.xdut.xctat.xmfc.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xctat.xmfd.msky130_fd_pr__pfet_01v8_lvt[id]
+.save @m.xdut.xctat.xmfe.msky130_fd_pr__pfet_01v8_lvt[id]
+
+* Gear integration, because the trapezoidal rule rang by up to 1% from one 0.5 us step
+* to the next on the decoupled gate lines, and the 50 us point caught half of it.
+.option method=gear
 
 .control
 set wr_singlescale
@@ -53,7 +60,7 @@ while run < length(ramp_times)
   reset
   tran 0.1u 1m 0 0.5u
   set file = "startup_tran{$&run}.txt"
-  wrdata $file v(vdd) i(vhold0) i(vhold1) i(vhold2) i(vhold3) @m.xdut.xstartup.xminject.msky130_fd_pr__nfet_01v8[id] @m.xdut.xptat.xm1.msky130_fd_pr__nfet_01v8[id]
+  wrdata $file v(vdd) i(vhold0) i(vhold1) i(vhold2) i(vhold3) @m.xdut.xstartup.xminject.msky130_fd_pr__nfet_01v8[id] @m.xdut.xctat.xmfa.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xctat.xmfb.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xctat.xmfc.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xctat.xmfd.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xctat.xmfe.msky130_fd_pr__pfet_01v8_lvt[id]
   echo $&start $&ramp $&vdd_level >> startup_runs.txt
   let run = run + 1
 end

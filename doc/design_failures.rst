@@ -47,3 +47,28 @@ Trim step over 2.2% in the mismatch run
 ---------------------------------------
 
 The step grew from 2.145% at code 0 to 2.186% at code 15 (tt), because the core's moderate inversion and the pnp's V_T ln(1 + s) make the tail grow a little faster than the DAC conductance. Mismatch then moved every step of a die up or down together by up to 0.03 points, and 19 of 299 step values in the tt mismatch run went over 2.2% (worst 2.219%). The common shift follows the PTAT core's offset, which changes how far the core sits from weak inversion. A series resistor of about 3% of each DAC (R1: w 4, l 2; R2: w 1, l 2) bends the conductance the other way, and the base legs were retuned, so the nominal step is now flat at 2.138 to 2.155% with the span at 16.11% (tt, schematic).
+
+Supply ripple through the pcas line
+-----------------------------------
+
+The tail ripple for 100 mV on VDD peaked at 1.63% near the CTAT loop's crossover (1.1 to 2.3 MHz, ss_cold, code 8) and read 1.01% at tt. An AC probe at 1.8 MHz with 1 V on VDD at ss_cold moved nr2 by 198 mV, and took pcas 35 mV, cbias 26 mV and pbias 13 mV away from VDD. pcas left VDD by 31 mV/V already at 1 kHz, because its 5 uA sink copied ncasn, whose feed is an uncascoded pbias copy, and the Miller capacitor ends one source-gate voltage under pcas, so near crossover the loop made cbias copy pcas. Above 1 MHz about 50 fF to VSS on pbias and the undecoupled ncasn and nbias lines added 10 to 30 mV/V. The pcas sink is now a self-cascode (XMNpc under a W 20, L 2 device on the same gate, 12 MOhm at ss_cold), pcas is decoupled with 12 pF and pbias with 3.4 to 4.7 pF to VDD, and ncasn and nbias get 2.9 pF each to VSS. The same probe now reads 46 mV on nr2, 3.4 mV on pcas, 6.8 mV on cbias and 9.5 mV on pbias, and the worst ripple is 0.33% (ss_cold, AC, at 500 MHz, schematic).
+
+Cascoded ncasn feed stuck at zero current
+-----------------------------------------
+
+A PMOS cascode gated from pcas (W 4, L 0.5) on the ncasn copy left the core off at ss_cold and at tt, codes 0 and 15, and the start-up bench read -100%. In a scratch run at ss_cold pcas stayed at 1.612 V and ncasn at 15 mV after 200 us. The cascode closes a path from pcas through ncasn back to pcas with a zero-current state of its own, and the start-up circuit pulls only pbias. The feed stays an uncascoded unit copy.
+
+Longer ncasn copy moved the trim step
+-------------------------------------
+
+A W 22, L 8 copy tripled the feed's output resistance and brought the drift at tt from 44 to 27.6 ppm/C, but the trim step at tt and 1.62 V went from 2.138 to 2.156% to 2.148 to 2.164% (schematic). ncasn sets the drain of M2 through XM2cas, and M2 has only 0.11 V across it, so a copy whose ratio to I_P changes with the code moves the core. It was reverted.
+
+Cascoded amplifier bias feeds raised the mid-band ripple
+--------------------------------------------------------
+
+Cascodes on the nbias and ncas feeds of the amplifier raised the ripple at ss_cold from 0.16% to 0.30% at 1 MHz (AC, schematic). The 8.7 mV/V that nbias then moved at low frequency pulled cbias against what was left on pcas. nbias got only its capacitor to VSS.
+
+Start-up figure from trapezoidal ringing
+----------------------------------------
+
+With the new decoupling the start-up bench read 0.189% at tt, code 0, on the 1 us ramp. At its 0.5 us maximum step the trapezoidal rule made the tails alternate by 0.55% peak to peak from one step to the next, and the 50 us point caught half of it. The 10 us mean gave +0.013%, and an operating point followed by 0.2 ns steps showed no oscillation. The start-up bench now integrates with Gear's method, and reads 0.000% there.

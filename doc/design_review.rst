@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of reuref was read against the specification before any netlist was written, by readers who had no part in it. They worked concrete cases by hand (headroom at the worst corner, trim range, loop stability, start-up, budgets and CPU time) and reported only faults they could show with a failing case. A second reading of the revised plan added R18 and R19. Every fix below is in the design, and the last column names the run or test that watches it.
+The plan of reuref was read against the specification before any netlist was written, by readers who had no part in it. They worked concrete cases by hand (headroom at the worst corner, trim range, loop stability, start-up, budgets and CPU time) and reported only faults they could show with a failing case. A second reading of the revised plan added R18 and R19, and a reading of the first netlists and of their sign-off run added R20 to R23. Every fix below is in the design, and the last column names the run or test that watches it.
 
 .. list-table::
    :header-rows: 1
@@ -107,3 +107,8 @@ The plan of reuref was read against the specification before any netlist was wri
      - serious
      - The comparison is the sum of the four tails against 200 uA plus four half steps, and the trim bench uses that same rule (successive approximation, MSB first) to choose its code.
      - accuracy; tests/test_trim.py
+   * - R20
+     - At ss_cold the tail ripple for 100 mV on VDD reached 1.63% near the CTAT loop's crossover (1.1 to 2.3 MHz), and 1.01% at tt. pcas followed VDD only to 31 mV/V, because its sink copied ncasn, which an uncascoded pbias copy feeds, and the Miller capacitor, ending one source-gate voltage under pcas, made cbias copy pcas near crossover. Above 1 MHz about 50 fF to VSS on pbias and the undecoupled ncasn and nbias lines added 10 to 30 mV/V.
+     - serious
+     - The pcas sink is a self-cascode (12 MOhm at ss_cold), pcas is decoupled with 12 pF and pbias with 3.4 to 4.7 pF to VDD, and ncasn and nbias get 2.9 pF each to VSS. The worst ripple is 0.33% at ss_cold (AC, at 500 MHz) and 0.21% with the sine at the 1.33 MHz crossover (schematic, psrr bench at tt, ss_cold and ff_hot).
+     - supply_ripple at every corner (AC and four sines, the third at the crossover), startup at codes 0 and 15, phase_margin

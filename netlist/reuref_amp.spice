@@ -45,6 +45,11 @@ XCC OUT loada sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 XMNBp nbias PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMNBq nbias PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMNB nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* nbias decoupling to VSS, 2.9 pF
+* Without it, overlaps to VDD-side nodes move nbias by 20 to 30 mV/V between 2 and 10 MHz. The
+* load mirror no longer cancels that common-mode step of the folding sinks up there, so first and
+* cbias follow it.
+XCnb VSS nbias VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * ncas, a 2 uA copy into a long diode
 XMNCp ncas PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58

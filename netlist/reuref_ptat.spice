@@ -35,16 +35,30 @@ XMP1cas NGATE PCAS p1 VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 ad=5.8 as=5.8 p
 * pcas line, a 5 uA sink into a narrow diode
 * The sink copies the ncasn diode, a pbias copy, and not NGATE. With NGATE low at power-up
 * pcas would float high and shut MP1's cascode, which kept the core off at ss_cold.
-* L = 4 keeps the sink's current, and so pcas, on VDD under supply ripple.
-XMNpc PCAS ncasn VSS VSS sky130_fd_pr__nfet_01v8 W=2.5 L=4 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* A change in the sink's current moves pcas by a share of the diode's 0.6 V overdrive, and near
+* the loop's crossover the amplifier's Miller capacitor hands that on to cbias. XMNpc sits just
+* under saturation below the wide XMNpcc (self-cascode), which raises the sink's output
+* resistance from 3.5 to 12 MOhm at ss_cold.
+XMNpc pcs ncasn VSS VSS sky130_fd_pr__nfet_01v8 W=2.8 L=4 ad=0.812 as=0.812 pd=6.18 ps=6.18
+XMNpcc PCAS ncasn pcs VSS sky130_fd_pr__nfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMPpc PCAS PCAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=2.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * ncasn line, one 2 uA copy into a long diode
+* The copy stays an uncascoded unit. A cascode from pcas left both lines at zero current after
+* power-up, and a longer copy tracked I_P less exactly, moved M2's drain through XM2cas and raised
+* the trim step by 0.01 points. The 9 mV/V that ncasn keeps at low frequency is corrected by
+* the CTAT loop, and XCpc filters it out of pcas above 200 kHz.
 XMPnc ncasn PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMNnc ncasn ncasn VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* gate line decoupling to VDD, about 3 pF each, so pbias and pcas ride on VDD above the core's bandwidth
-XCpb VDD PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XCpc VDD PCAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* gate line decoupling to VDD, 3.4 to 4.7 pF on pbias and 12 pF on pcas
+* About 50 fF on pbias goes to VSS (wire, XM2cas's drain and overlap, the amplifier's
+* uncascoded copies), and above the diode's pole pbias leaves VDD by that divider.
+XCpb VDD PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XCpc VDD PCAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=80 L=20 ad=23.2 as=23.2 pd=160.6 ps=160.6
+
+* ncasn decoupling to VSS, 2.9 pF, against XM2cas's overlap to pbias
+XCnc VSS ncasn VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * wire loads
 Cw_pbias PBIAS VSS 20f

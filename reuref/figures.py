@@ -192,6 +192,14 @@ def settle_error_pct(at_check, final):
     return (at_check - final) / final * 100
 
 
+def overshoot_pct(time, current, final):
+    """(peak - final) / final x 100 over the whole run, zero or negative when the tail never passes its final value."""
+    time, current = _checked(time, current)
+    if not (math.isfinite(final) and final >= STARTED_CURRENT):
+        raise FigureError(f"final current {final:g} A, so the tail did not start")
+    return float((np.max(current) - final) / final * 100)
+
+
 # Loop gain
 
 def double_injection(v_driver, v_load, i_driver):

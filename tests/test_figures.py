@@ -144,6 +144,32 @@ def test_settle_error_of_nan_fails():
         figures.settle_error_pct(math.nan, 50e-6)
 
 
+def test_overshoot_of_a_known_peak():
+    time = np.linspace(0, 10e-6, 101)
+    current = 50e-6 * (1 - np.exp(-time / 1e-6)) + 15e-6 * np.exp(-((time - 2e-6) / 0.5e-6) ** 2)
+    assert figures.overshoot_pct(time, current, 50e-6) == pytest.approx(np.max(current) / 50e-6 * 100 - 100)
+    assert figures.overshoot_pct(time, current, 50e-6) == pytest.approx(16.6, abs=0.2)
+
+
+def test_overshoot_sign_without_a_peak():
+    time = np.linspace(0, 10e-6, 101)
+    current = 48e-6 * (1 - np.exp(-time / 1e-6))
+    assert figures.overshoot_pct(time, current, 50e-6) < -4
+
+
+@pytest.mark.parametrize("final", [0.0, 1e-9, math.nan])
+def test_overshoot_of_a_stuck_tail_fails(final):
+    with pytest.raises(FigureError):
+        figures.overshoot_pct(np.array([0.0, 1.0]), np.array([0.0, 1e-9]), final)
+
+
+def test_overshoot_of_garbled_samples_fails():
+    with pytest.raises(FigureError):
+        figures.overshoot_pct(np.array([0.0, 1.0]), np.array([50e-6, math.nan]), 50e-6)
+    with pytest.raises(FigureError):
+        figures.overshoot_pct(np.array([0.0, 1.0, 2.0]), np.array([50e-6, 50e-6]), 50e-6)
+
+
 # loop gain
 
 def test_double_injection_recovers_return_ratio():
