@@ -18,16 +18,18 @@ XM2h n2 NGATE NR1 VSS sky130_fd_pr__nfet_01v8 W=72 L=0.5 nf=4 ad=10.44 as=15.66 
 XM2cas PBIAS ncasn n2 VSS sky130_fd_pr__nfet_01v8 W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * PMOS mirror, five 2 uA units a side, same unit as every pbias copy
-XMP1a p1 PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMP1b p1 PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMP1c p1 PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMP1d p1 PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMP1e p1 PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMP2a PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMP2b PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMP2c PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMP2d PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMP2e PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* W 8 L 4 has four times the gate area of W 4 L 2 at the same W/L, so it halves the unit's
+* mismatch and keeps the Vsg that the headroom of every stack was set with
+XMP1a p1 PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMP1b p1 PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMP1c p1 PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMP1d p1 PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMP1e p1 PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMP2a PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMP2b PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMP2c PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMP2d PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMP2e PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * MP1 cascode gives MP1 the same drain voltage as the copies
 XMP1cas NGATE PCAS p1 VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -48,7 +50,7 @@ XMPpc PCAS PCAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=2.4 ad=0.29 as=0.29 pd
 * power-up, and a longer copy tracked I_P less exactly, moved M2's drain through XM2cas and raised
 * the trim step by 0.01 points. The 9 mV/V that ncasn keeps at low frequency is corrected by
 * the CTAT loop, and XCpc filters it out of pcas above 200 kHz.
-XMPnc ncasn PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPnc ncasn PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMNnc ncasn ncasn VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * gate line decoupling to VDD, 3.4 to 4.7 pF on pbias and 12 pF on pcas
