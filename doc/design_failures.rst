@@ -72,3 +72,14 @@ Start-up figure from trapezoidal ringing
 ----------------------------------------
 
 With the new decoupling the start-up bench read 0.189% at tt, code 0, on the 1 us ramp. At its 0.5 us maximum step the trapezoidal rule made the tails alternate by 0.55% peak to peak from one step to the next, and the 50 us point caught half of it. The 10 us mean gave +0.013%, and an operating point followed by 0.2 ns steps showed no oscillation. The start-up bench now integrates with Gear's method, and reads 0.000% there.
+
+Untrimmed spread wider than the trim can reach
+----------------------------------------------
+
+The project row trim_reach wants the end codes to reach three sigma of the untrimmed mismatch spread past 50 uA beyond the resistor corners, and the first netlists left 2.26% of reach at ff_hot against a sigma of 1.84% (30 samples, tt, schematic; 2.16% with 100 samples). The contributor table in doc/mismatch.rst showed the error amplifier with almost two thirds of the variance (its folding sinks and load mirror were large against an input pair of 13 uS a side, and the 4-of-9 taps multiply its offset by 9/4) and the W 4 L 2 pfet_01v8_lvt units with almost a third. Three attempts were made, each measured with the same 30 seeds and with 100 seeds at tt on the schematic.
+
+1. The folding sinks and the load mirror at four times the area at the same W/L (W 12 L 8 and W 20 L 8) cut sigma to 1.36% (1.62% with 100 samples). The run also found the sinks 2 mV out of saturation at the ss_cold trough, which XMNC at L 16 mends (120 mV of margin). Three sigma is still 4.1 to 4.9% against 2.26% of reach.
+2. Every pbias and cbias unit at W 8 L 4 on top of the first attempt cut sigma to 1.00% (1.23% with 100 samples), but the drift rose from 47, 40 and 42 ppm/C to 133, 96 and 109 ppm/C (ff_hot, ss_cold, tt). At L 2 the copies' own drain-voltage error had given the PTAT share a 2.3% rise from -20 to 85 C, and the 12:15 ratio counted on it, while at L 4 the rise is 1.2%. The phase margin also fell to 54.7 degrees at ff_hot.
+3. The input pair at W 12 L 1.5 (31 uS a side) with the Miller capacitor raised to about 9.5 pF to hold the crossover, and the PTAT copies at W 8.32 and the CTAT copies at W 7.72 to restore the flat box, on top of both. Sigma is 1.02% (1.01% with 100 samples), the drift 34, 31 and 24 ppm/C, the worst phase margin 60.2 degrees (ff_hot) and the ripple 0.34% (ss_cold). Three sigma is about 3.0% against 2.36% of reach.
+
+The third attempt is in the design, because it halves the spread with every stack still in saturation at the trough. The row stays unmet and is marked out of reach. Four bits of at most 2.2% span about 16.1%, the resistor corner takes about 14% of it, and the largest contributors left are the core's MP2 side, M1 and the input pair, each of which would move the core's inversion level or the trim step.
