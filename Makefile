@@ -3,7 +3,7 @@
 CONFIG := signoff/reuref.toml
 CORNER ?= tt
 
-.PHONY: tails test signoff sim clean
+.PHONY: tails test signoff sim contributors clean
 
 # whole circuit at one corner, trimmed, prints the four tails
 tails:
@@ -18,6 +18,23 @@ signoff:
 # one bench while working, e.g. make sim BENCH=loop CORNER=ss_cold
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/sim-$(BENCH)
+
+# layouts into build/gds, and their pictures into doc/img
+.PHONY: gds layout-png
+PYTHON_EXE ?= python3
+
+gds:
+	$(PYTHON_EXE) layout/reuref_layout.py
+
+layout-png: gds
+	$(PYTHON_EXE) layout/layout_png.py
+
+# mismatch contributors of the untrimmed tail at tt, written to doc/mismatch_contributors.csv
+contributors:
+	python3 benches/contributors.py config build/contributors/contributors.toml
+	signoff validate build/contributors/contributors.toml
+	signoff sim build/contributors/contributors.toml untrimmed --corner tt --samples 30 -j 4 --out build/contributors-untrimmed
+	python3 benches/contributors.py table --samples build/contributors-untrimmed/spec/values.csv
 
 clean:
 	rm -rf build .pytest_cache

@@ -1,0 +1,39 @@
+reuref untrimmed tails testbench
+.include ../netlist/reuref.spice
+
+.param vdd=1.8 code=8
+.param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}
+.param bit2={floor(code/4)-2*floor(code/8)} bit3={floor(code/8)-2*floor(code/16)}
+
+* supply and trim pins
+Vsupply vdd 0 dc {vdd}
+Etrim0 trim0_drive 0 vdd 0 {bit0}
+Etrim1 trim1_drive 0 vdd 0 {bit1}
+Etrim2 trim2_drive 0 vdd 0 {bit2}
+Etrim3 trim3_drive 0 vdd 0 {bit3}
+Rtrim0 trim0_drive trim0 1k
+Rtrim1 trim1_drive trim1 1k
+Rtrim2 trim2_drive trim2 1k
+Rtrim3 trim3_drive trim3 1k
+
+* tails through 50 ohm into 0.85 V
+Vhold0 hold0 0 dc 0.85
+Vhold1 hold1 0 dc 0.85
+Vhold2 hold2 0 dc 0.85
+Vhold3 hold3 0 dc 0.85
+Rload0 hold0 iout0 50
+Rload1 hold1 iout1 50
+Rload2 hold2 iout2 50
+Rload3 hold3 iout3 50
+
+xdut vdd 0 iout0 iout1 iout2 iout3 trim0 trim1 trim2 trim3 reuref
+
+.control
+op
+let tail0_ua = -i(vhold0) * 1e6
+let tail1_ua = -i(vhold1) * 1e6
+let tail2_ua = -i(vhold2) * 1e6
+let tail3_ua = -i(vhold3) * 1e6
+let mean_ua = (tail0_ua + tail1_ua + tail2_ua + tail3_ua) / 4
+print tail0_ua tail1_ua tail2_ua tail3_ua mean_ua
+.endc

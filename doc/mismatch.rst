@@ -1,0 +1,140 @@
+Mismatch of the untrimmed tail
+==============================
+
+Before trim, the mean of the four tails at code 8 varies from die to die by about 1.0% (one sigma, tt). The largest share comes from the reference core, its MP2 side and M1 first, then from the error amplifier's input pair and from the PMOS units that copy pbias and cbias. The tail mirror, the resistors and the pnp add little. The trim has to absorb three sigma of this spread on top of the resistor corner, so the figure sets how much reach the trim needs past 50 uA.
+
+Every figure below is from the schematic at tt. The table is made by ``make contributors`` and kept beside this page in ``doc/mismatch_contributors.csv``, whose first line names the netlists it measured. The model of the reference reads that file.
+
+How the figures are made
+------------------------
+
+A matched group is a set of unit instances whose common offset moves the tail, for example the five MP2 units of the core or the twelve PTAT copies of the sum. For each group we need two numbers.
+
+The sensitivity ``S`` is the change of the mean tail, in % of the tail, for a 1 mV offset of the group. A generated copy of the netlist has a 0 V source in series with the gates of each group (the emitter of the pnp), and the mean tail is taken at code 8, 27 C and 1.8 V with the tails held at 0.85 V through 50 ohm, once with every source at 0 V and once with one source at 1 mV. A positive offset raises the units' gates against the rest of the circuit. For a resistor group, every unit's value is raised by 0.1% instead, and ``S`` is in % of the tail per % of value. The steps are small enough to be linear: ``S`` of the MP2 side changes by under 1% between 0.2 mV and 3 mV.
+
+The group's sigma comes from the kit's own mismatch models. Each group's unit is placed 300 times in a deck at the terminal voltages of the group's first unit, with the tt mismatch models on (seed 1). The spread of their currents, divided by the gm that a 1 mV gate step gives, is the unit's sigma as a gate offset, and for a resistor the spread of its value. The sigma of a group of ``n`` units is that of their mean, ``sigma_unit / sqrt(n)``.
+
+Note that the gate-offset sigma is not the kit's sigma of Vt. For the W 8 L 4 lvt unit the kit draws Vt with 1.93 mV (10.89 mV um over the root of its area), but in the model a Vt shift moves the current only about 0.85 times as far as the same shift of the gate, so the unit counts as 1.63 mV. Using the Vt sigma would overstate every PMOS group by a sixth.
+
+A group's contribution is ``S`` times its sigma, and the groups add in root-mean-square because their draws are independent.
+
+Contributors
+------------
+
+Groups are listed by size of contribution. The sign is that of ``S``: it shows which way the tail moves when the group's gates rise. The 42 groups not listed (the pcas and ncasn lines, the DAC and tap resistors, the pnp and its feed, the cascodes and the rest of the amplifier) add 0.10% together in root-mean-square, none of them more than 0.05%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Units
+     - Unit
+     - Sigma of the group
+     - Sensitivity
+     - Contribution
+   * - core mirror, MP2 side (pbias diode)
+     - 5
+     - W 8 L 4
+     - 0.728 mV
+     - +0.717 %/mV
+     - +0.522%
+   * - core pair, M1
+     - 1
+     - W 72 L 0.5 nf 4
+     - 0.646 mV
+     - -0.649 %/mV
+     - -0.419%
+   * - amplifier input, INN side
+     - 2
+     - W 12 L 1.5
+     - 1.688 mV
+     - +0.158 %/mV
+     - +0.266%
+   * - amplifier input, INP side
+     - 2
+     - W 12 L 1.5
+     - 1.688 mV
+     - -0.158 %/mV
+     - -0.266%
+   * - pass units
+     - 13
+     - W 8 L 4
+     - 0.454 mV
+     - +0.466 %/mV
+     - +0.211%
+   * - CTAT copies of the sum
+     - 15
+     - W 7.72 L 4
+     - 0.430 mV
+     - -0.463 %/mV
+     - -0.199%
+   * - PTAT copies of the sum
+     - 12
+     - W 8.32 L 4
+     - 0.461 mV
+     - -0.424 %/mV
+     - -0.195%
+   * - core mirror, MP1 side
+     - 5
+     - W 8 L 4
+     - 0.728 mV
+     - -0.251 %/mV
+     - -0.182%
+   * - amplifier folding sink, INP side
+     - 1
+     - W 12 L 8
+     - 0.373 mV
+     - -0.463 %/mV
+     - -0.172%
+   * - amplifier folding sink, INN side
+     - 1
+     - W 12 L 8
+     - 0.373 mV
+     - +0.462 %/mV
+     - +0.172%
+   * - amplifier load, output side
+     - 1
+     - W 20 L 8
+     - 0.632 mV
+     - -0.268 %/mV
+     - -0.170%
+   * - amplifier load, diode side
+     - 1
+     - W 20 L 8
+     - 0.632 mV
+     - +0.268 %/mV
+     - +0.170%
+   * - core pair, M2
+     - 8
+     - W 72 L 0.5 nf 4
+     - 0.229 mV
+     - +0.655 %/mV
+     - +0.150%
+   * - tail mirror, reference
+     - 8
+     - W 16 L 8
+     - 0.112 mV
+     - -1.160 %/mV
+     - -0.130%
+   * - tail mirror, four outputs
+     - 32
+     - W 16 L 8
+     - 0.056 mV
+     - +1.168 %/mV
+     - +0.065%
+
+The root-mean-square sum of all 57 groups is 0.96%.
+
+Sum against the mismatch run
+----------------------------
+
+The mismatch run takes the untrimmed tails at code 8 through signoff's own sample mechanism (30 fixed-seed samples, tt, kit mismatch models on every device). It gives a sigma of 1.02% of the 50.49 uA sample mean, against 0.96% for the sum of the table. A sigma from 30 samples scatters by about 13% by itself, so the two agree. With the same design a 100-sample run gave 1.01%.
+
+What the table means
+--------------------
+
+The first netlists had a sum of 2.24% (2.16% in a 100-sample run, 1.84% in the 30-sample one). Almost two thirds of that variance came from the error amplifier, whose input pair had 13 uS a side against 83 uS in each folding sink and 53 uS in each load, so a sink offset counted 6.4 times at the input, and the 4-of-9 taps multiplied the input offset by 9/4. The rest came mostly from the W 4 L 2 PMOS units. Three changes brought the sum to 0.96%: the sinks and loads at four times the area at the same W/L, every pbias and cbias unit at W 8 L 4 (four times the area at the same W/L, so the Vsg that every stack was set with is kept), and an input pair of W 12 L 1.5 with 31 uS a side. The copies of the sum were retuned to W 8.32 and W 7.72 because the longer units took away part of the temperature slope that the copies' own drain-voltage error had given the PTAT share. doc/design_failures.rst has the figures of each step.
+
+What is left is spread over the core (MP2 0.52%, M1 0.42%, MP1 0.18%, M2 0.15%), the input pair (0.27% a side) and the copies and pass units (about 0.2% each). The core's pair and mirror also set its inversion level, on which the trim step depends, so they are the last place to add area.
+
+At 1.0% one sigma, three sigma is about 3.0%, against 2.36% of reach past 50 uA that the trim leaves at ff_hot. The project row trim_reach, which asks for 5.5%, is therefore out of reach, and the after-trim error of a die three sigma out at a resistor corner is left to the model.
