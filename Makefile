@@ -3,7 +3,7 @@
 CONFIG := signoff/reuref.toml
 CORNER ?= tt
 
-.PHONY: tails test signoff sim contributors clean
+.PHONY: tails test signoff sim contributors crossed clean
 
 # whole circuit at one corner, trimmed, prints the four tails
 tails:
@@ -35,6 +35,16 @@ contributors:
 	signoff validate build/contributors/contributors.toml
 	signoff sim build/contributors/contributors.toml untrimmed --corner tt --samples 30 -j 4 --out build/contributors-untrimmed
 	python3 benches/contributors.py table --samples build/contributors-untrimmed/spec/values.csv
+
+# each bench once at the crossed corners, outside CI; results in doc/crossed_corners.rst
+CROSSED := ss_hot_low,ss_cold_rlow,ff_hot_low,ff_cold,ff_hot_rhigh,ff_hot_low_rhigh,sf_cold,fs_hot
+crossed:
+	mkdir -p build
+	status=0; for bench in loop startup match tails psrr trim; do \
+	  signoff sim benches/crossed.toml $$bench --corner $(CROSSED) --samples 0 -j 4 --out build/crossed-$$bench \
+	    > build/crossed-$$bench.log 2>&1 || status=1; \
+	  grep -E '^row|^Not' build/crossed-$$bench.log; \
+	done; exit $$status
 
 clean:
 	rm -rf build .pytest_cache

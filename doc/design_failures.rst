@@ -83,3 +83,13 @@ The project row trim_reach wants the end codes to reach three sigma of the untri
 3. The input pair at W 12 L 1.5 (31 uS a side) with the Miller capacitor raised to about 9.5 pF to hold the crossover, and the PTAT copies at W 8.32 and the CTAT copies at W 7.72 to restore the flat box, on top of both. Sigma is 1.02% (1.01% with 100 samples), the drift 34, 31 and 24 ppm/C, the worst phase margin 60.2 degrees (ff_hot) and the ripple 0.34% (ss_cold). Three sigma is about 3.0% against 2.36% of reach.
 
 The third attempt is in the design, because it halves the spread with every stack still in saturation at the trough. The row stays unmet and is marked out of reach. Four bits of at most 2.2% span about 16.1%, the resistor corner takes about 14% of it, and the largest contributors left are the core's MP2 side, M1 and the input pair, each of which would move the core's inversion level or the trim step.
+
+Core PMOS units split into another model bin
+--------------------------------------------
+
+The first plan for the drawn core split each W 8, L 4 unit of the PMOS mirror into two W 4 fingers. The kit bins pfet_01v8_lvt by width, and W 4 fingers carry 0.6 to 5% more current than a W 8 unit at Vsg of 0.9 to 0.7 V (tt), which would have moved every pbias copy against the core in the other blocks, which are still schematics of W 8 units. Each unit is drawn as one W 8 finger on its own island, so exact common centroid is kept along the rows only, and XMP1's centroid sits 2.9 um (a fifth of the row pitch) below XMP2's across them.
+
+Matching figure moved by the mismatch draw
+------------------------------------------
+
+With the extracted mirror in place of its schematic, the worst pair of the 30-sample matching run read 0.686% against 0.438% (tt). The extracted netlist holds each branch as sixteen fingers, so each sample draws its random numbers in another order and the runs are different dies. Mirror-only decks with 200 seeds gave the same sigma of the difference between two tails, 0.1725% extracted and 0.1726% schematic. Nothing was changed, and every new instance anywhere in the circuit moves the draws the same way.

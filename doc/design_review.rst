@@ -112,3 +112,18 @@ The plan of reuref was read against the specification before any netlist was wri
      - serious
      - The pcas sink is a self-cascode (12 MOhm at ss_cold), pcas is decoupled with 12 pF and pbias with 3.4 to 4.7 pF to VDD, and ncasn and nbias get 2.9 pF each to VSS. The worst ripple is 0.33% at ss_cold (AC, at 500 MHz) and 0.21% with the sine at the 1.33 MHz crossover (schematic, psrr bench at tt, ss_cold and ff_hot).
      - supply_ripple at every corner (AC and four sines, the third at the crossover), startup at codes 0 and 15, phase_margin
+   * - R21
+     - The untrimmed tail spread (one sigma 1.8% in the 30-sample tt run, 2.2% in a 100-sample one) leaves no room in the 2.26% of trim reach past 50 uA at ff_hot. The W 4 L 2 PMOS units and the error amplifier's offset, multiplied by 9/4 through the taps, dominate it.
+     - serious
+     - The contributors were measured (doc/mismatch.rst). The amplifier's sinks and loads and every pbias and cbias unit have four times the area at the same W/L, the input pair is W 12 L 1.5 with a 9.5 pF Miller capacitor, and the copies of the sum were retuned for the drift. Sigma fell to 1.0% (schematic, tt). Three sigma, about 3.0%, still exceeds the 2.36% of reach, so the project row trim_reach is out of reach after three recorded attempts, and a die three sigma out at a resistor corner is left to the model.
+     - trim_reach (printed as unmet), spread_before_trim_mismatch, make contributors
+   * - R22
+     - On the 1 us ramp the tails overshoot their final value for about 2 us after power-up, and no row limits it.
+     - minor
+     - The start-up bench prints the peak over the final value (overshoot_pct) for both ramps, so a change shows, and the datasheet states it.
+     - startup (overshoot_pct, printed)
+   * - R23
+     - The whole sign-off took 11.3 minutes on 8 cores (86 CPU-minutes), mostly the trim bench, and extracted cells and planted faults add to it against a 30-minute CI target.
+     - minor
+     - The planted faults aim at short rows (phase_margin, the mirror's LVS). The README keeps the measured run times.
+     - the whole sign-off run in CI

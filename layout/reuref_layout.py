@@ -12,7 +12,7 @@ LAYERS = {
     "diff": (65, 20), "tap": (65, 44), "nsdm": (93, 44), "psdm": (94, 20),
     "poly": (66, 20), "licon": (66, 44), "npc": (95, 20), "li": (67, 20),
     "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
-    "met1_label": (68, 5),
+    "nwell": (64, 20), "lvtn": (125, 44), "met1_label": (68, 5),
 }
 
 # drawing rules, um (the kit's Magic DRC section)
@@ -63,8 +63,8 @@ def cuts(cell, layer, x1, y1, x2, y2, size, space):
 
 # devices
 
-def fingers(cell, x, y, count, width, length):
-    """NMOS finger row with its lower left corner at (x, y); returns the strip centres.
+def fingers(cell, x, y, count, width, length, implant="nsdm"):
+    """Finger row with its lower left corner at (x, y); returns the strip centres.
 
     Strips alternate source and drain from the left. The gates reach down to a bar that
     the caller draws with gate_bar, and each strip gets licon, li, mcon and met1.
@@ -72,7 +72,7 @@ def fingers(cell, x, y, count, width, length):
     strips = [x + STRIP / 2 + index * (STRIP + length) for index in range(count + 1)]
     right = strips[-1] + STRIP / 2
     box(cell, "diff", x, y, right, y + width)
-    box(cell, "nsdm", x - IMPLANT, y - IMPLANT, right + IMPLANT, y + width + IMPLANT)
+    box(cell, implant, x - IMPLANT, y - IMPLANT, right + IMPLANT, y + width + IMPLANT)
     for centre in strips[:-1]:
         gate = centre + STRIP / 2
         box(cell, "poly", gate, y - BAR_GAP - BAR, gate + length, y + width + ENDCAP)
@@ -110,14 +110,14 @@ def via(cell, x, y):
     box(cell, "met2", x - STRAP / 2, y - STRAP / 2, x + STRAP / 2, y + STRAP / 2)
 
 
-def tap(cell, x1, x2, y):
-    """Substrate tap strip centred on y, under a met1 bus of the same length."""
+def tap(cell, x1, x2, y, implant="psdm", bus=BUS):
+    """Tap strip centred on y, under a met1 bus of the same length (nsdm for an n-well tap)."""
     box(cell, "tap", x1, y - 0.25, x2, y + 0.25)
-    box(cell, "psdm", x1 - IMPLANT, y - 0.25 - IMPLANT, x2 + IMPLANT, y + 0.25 + IMPLANT)
+    box(cell, implant, x1 - IMPLANT, y - 0.25 - IMPLANT, x2 + IMPLANT, y + 0.25 + IMPLANT)
     cuts(cell, "licon", x1 + CUT_MARGIN, y - CUT / 2, x2 - CUT_MARGIN, y + CUT / 2, CUT, LICON_SPACE)
     box(cell, "li", x1, y - CUT / 2 - 0.08, x2, y + CUT / 2 + 0.08)
     cuts(cell, "mcon", x1 + CUT_MARGIN, y - CUT / 2, x2 - CUT_MARGIN, y + CUT / 2, CUT, MCON_SPACE)
-    box(cell, "met1", x1, y - BUS / 2, x2, y + BUS / 2)
+    box(cell, "met1", x1, y - bus / 2, x2, y + bus / 2)
 
 
 def strap(cell, x, y1, y2):
@@ -203,9 +203,9 @@ def mirror_row(cell, base, order):
     return strips
 
 
-def decoupling(cell, x, y, count, width, length, bus):
-    """MOS capacitor with every strip strapped down to the VSS bus; returns the gate contacts."""
-    strips = fingers(cell, x, y, count, width, length)
+def decoupling(cell, x, y, count, width, length, bus, implant="nsdm"):
+    """MOS capacitor with every strip strapped down to its bus; returns the gate contacts."""
+    strips = fingers(cell, x, y, count, width, length, implant)
     gate_bar(cell, strips[0] + STRIP / 2, strips[-1] - STRIP / 2, y)
     for strip in strips:
         strap(cell, strip, bus, y + width - CUT_MARGIN)
@@ -295,7 +295,266 @@ def reuref_mirror(layout):
     return cell
 
 
-CELLS = {"reuref_mirror": reuref_mirror}
+# reuref_ptat
+
+# 1 is XM1 and 2 a unit of XM2, every unit a four-finger island in the same orientation
+PAIR_ROWS = ["222", "212", "222"]
+PAIR_W, PAIR_L = 18, 0.5
+# mirror units, 1 for XMP1 (drain p1) and 2 for XMP2 (the diode), crossed between the rows
+# A unit stays one W 8 finger, like the pbias copies elsewhere, because narrower fingers fall
+# in another model bin and carry up to 5% more current at the same gate voltage.
+PMOS_ROWS = ["12121", "21212"]
+PMOS_W, PMOS_L = 8, 4
+PAIR_GAP, GAP = 1.0, 0.8        # between islands
+BAND = 24.5                     # pair and capacitor bands, W 20 at most
+SMALL_BAND = 14.5               # cascode and mirror bands, W 10 at most
+CAP_TAP = 3 * BAND + 0.25       # n-tap over the capacitors
+CASCODE_BASE = 3 * BAND + 1.0
+PMOS_BASE = CASCODE_BASE + 15.0  # half a micron more, for the well edge over the NMOS
+MIDDLE = 24.0                   # left half's buses end here
+RIGHT = 30.7                    # right half's first diffusion
+WELL_RIGHT = 75.5
+# met1 trunks beside the pair, in the middle column and on the right edge
+COLUMNS = {"NR1": -3.2, "n2": -2.2, "NGATE": -1.2,
+           "VSS": 25.0, "PCAS": 26.3, "PBIAS": 27.3, "ncasn": 28.3, "p1": 29.3, "VDD": 74.5}
+# track heights over a row's diffusion
+NR1_TRACK, N2_TRACK = 6, 12
+P1_TRACK, PCAS_TRACK, PBIAS_TRACK, NCASN_TRACK, NGATE_TRACK = 2.5, 4, 5.5, 7, 8.5
+
+
+def to_column(cell, net, x, y):
+    """met2 track from the farthest contact at x over to the net's trunk, and the via there."""
+    column = COLUMNS[net]
+    track(cell, min(x, column) - STRAP / 2, max(x, column) + STRAP / 2, y)
+    via(cell, column, y)
+
+
+def bus_to(cell, net, x, base):
+    """A row's bus carried on in met1 to its supply trunk."""
+    box(cell, "met1", min(x, COLUMNS[net]), base, max(x, COLUMNS[net] + 0.5), base + BUS)
+
+
+def dummy(cell, x, y, width, length, bus, implant="nsdm"):
+    """One finger with gate, source and drain strapped to the bus; returns its right edge."""
+    strips = fingers(cell, x, y, 1, width, length, implant)
+    gate_bar(cell, strips[0] + STRIP / 2, strips[1] - STRIP / 2, y)
+    middle = (strips[0] + strips[1]) / 2
+    poly_contact(cell, middle, bar_centre(y))
+    strap(cell, middle, bus, bar_centre(y))
+    for strip in strips:
+        strap(cell, strip, bus, y + width - CUT_MARGIN)
+    return strips[-1] + STRIP / 2
+
+
+def pair_row(cell, base, order):
+    """Three units between two dummies; returns the middle source strip of XM1 if the row holds it."""
+    y = base + DIFF_Y
+    gate = bar_centre(y)
+    bus = base + BUS / 2
+    top = y + PAIR_W - CUT_MARGIN
+    x = dummy(cell, 0, y, PAIR_W, PAIR_L, bus) + PAIR_GAP
+    first = x
+    sources, drains, xm1 = [], [], None
+    for unit in order:
+        strips = fingers(cell, x, y, 4, PAIR_W, PAIR_L)
+        for drain in strips[1::2]:
+            poly_contact(cell, drain, gate)
+            via(cell, drain, gate)
+        if unit == "1":
+            for source in strips[::2]:
+                strap(cell, source, bus, top)
+            for drain in strips[1::2]:
+                strap(cell, drain, gate, top)
+            xm1 = strips[2]
+        else:
+            for source in strips[::2]:
+                via(cell, source, y + NR1_TRACK)
+            for drain in strips[1::2]:
+                via(cell, drain, y + N2_TRACK)
+            sources += strips[::2]
+            drains += strips[1::2]
+        x = strips[-1] + STRIP / 2 + PAIR_GAP
+    gate_bar(cell, first + STRIP, strips[-1] - STRIP / 2, y)
+    end = dummy(cell, x, y, PAIR_W, PAIR_L, bus)
+
+    tap(cell, -0.7, end + 0.7, bus)
+    bus_to(cell, "VSS", end + 0.7, base)
+    to_column(cell, "NR1", max(sources), y + NR1_TRACK)
+    to_column(cell, "n2", max(drains), y + N2_TRACK)
+    to_column(cell, "NGATE", strips[3], gate)
+    return xm1
+
+
+def capacitor_band(cell, base, net):
+    """Two W 20 L 20 fingers of a gate line's decoupling to VDD."""
+    y = base + DIFF_Y
+    strips, contacts = decoupling(cell, RIGHT, y, 2, 20, 20, base + BUS / 2, "psdm")
+    tap(cell, strips[0] - 1, strips[-1] + 1, base + BUS / 2, "nsdm")
+    bus_to(cell, "VDD", strips[-1] + 1, base)
+    to_column(cell, net, max(contacts), bar_centre(y))
+    return strips
+
+
+def ncas_band(cell, base):
+    """XM2cas, the pcas sink, the ncasn diode and XCnc, all on one ncasn gate bar."""
+    y = base + DIFF_Y
+    gate = bar_centre(y)
+    bus = base + BUS / 2
+
+    # XM2cas, sources on n2 from the pair, drains on pbias
+    cascode = fingers(cell, 0, y, 4, 10, 0.5)
+    for source in cascode[::2]:
+        via(cell, source, y + 2)
+    for drain in cascode[1::2]:
+        via(cell, drain, y + 8)
+    to_column(cell, "n2", cascode[-1], y + 2)
+    to_column(cell, "PBIAS", cascode[1], y + 8)
+
+    # XMNpcc over XMNpc, joined on pcs
+    upper = fingers(cell, cascode[-1] + STRIP / 2 + GAP, y, 2, 10, 2)
+    lower = fingers(cell, upper[-1] + STRIP / 2 + GAP, y, 1, 2.8, 4)
+    for contact in upper[::2] + lower[1:]:
+        via(cell, contact, y + 1.4)
+    track(cell, upper[0] - STRAP / 2, lower[1] + STRAP / 2, y + 1.4)
+    via(cell, upper[1], y + 5)
+    to_column(cell, "PCAS", upper[1], y + 5)
+    strap(cell, lower[0], bus, y + 2.8 - CUT_MARGIN)
+
+    # XMNnc, drain down to the bar
+    diode = fingers(cell, lower[-1] + STRIP / 2 + GAP, y, 1, 1, 4)
+    strap(cell, diode[0], bus, y + 1 - CUT_MARGIN)
+    poly_contact(cell, diode[1], gate)
+    strap(cell, diode[1], gate, y + 1 - CUT_MARGIN)
+    tap(cell, -0.7, diode[1] + 1, bus)
+    bus_to(cell, "VSS", diode[1] + 1, base)
+
+    # XCnc, two W 10 L 20 fingers, its bus joined over the middle column
+    strips, _ = decoupling(cell, RIGHT, y, 2, 10, 20, bus)
+    tap(cell, strips[0] - 1, strips[-1] + 1, bus)
+    track(cell, COLUMNS["VSS"], strips[0], bus)
+    for contact in (COLUMNS["VSS"], strips[0]):
+        via(cell, contact, bus)
+
+    gate_bar(cell, cascode[0] + STRIP / 2, strips[-1] - STRIP / 2, y)
+    poly_contact(cell, COLUMNS["ncasn"], gate)
+
+
+def pcas_band(cell, base):
+    """XMP1cas and the pcas diode XMPpc on one bar, and the ncasn feed XMPnc."""
+    y = base + DIFF_Y
+    gate = bar_centre(y)
+    bus = base + BUS / 2
+
+    # XMP1cas, sources on p1 from the mirror, drain on NGATE
+    cascode = fingers(cell, 0, y, 2, 10, 0.5, "psdm")
+    for source in cascode[::2]:
+        via(cell, source, y + P1_TRACK)
+    via(cell, cascode[1], y + NGATE_TRACK)
+    to_column(cell, "p1", cascode[0], y + P1_TRACK)
+    to_column(cell, "NGATE", cascode[1], y + NGATE_TRACK)
+
+    diode = fingers(cell, cascode[-1] + STRIP / 2 + GAP, y, 1, 1, 2.4, "psdm")
+    strap(cell, diode[0], bus, y + 1 - CUT_MARGIN)
+    poly_contact(cell, diode[1], gate)
+    strap(cell, diode[1], gate, y + PCAS_TRACK)
+    via(cell, diode[1], y + PCAS_TRACK)
+    to_column(cell, "PCAS", diode[1], y + PCAS_TRACK)
+    gate_bar(cell, cascode[0] + STRIP / 2, diode[1] + STRIP / 2, y)
+
+    feed = fingers(cell, diode[-1] + STRIP / 2 + GAP, y, 1, PMOS_W, PMOS_L, "psdm")
+    strap(cell, feed[0], bus, y + PMOS_W - CUT_MARGIN)
+    via(cell, feed[1], y + NCASN_TRACK)
+    to_column(cell, "ncasn", feed[1], y + NCASN_TRACK)
+    gate_bar(cell, feed[0] + STRIP / 2, feed[1] - STRIP / 2, y)
+    middle = (feed[0] + feed[1]) / 2
+    poly_contact(cell, middle, gate)
+    via(cell, middle, gate)
+    to_column(cell, "PBIAS", middle, gate)
+
+    # VDD over the middle column to the mirror's bus
+    tap(cell, -0.7, MIDDLE, bus, "nsdm")
+    track(cell, MIDDLE - 0.5, RIGHT - 0.4, bus)
+    for contact in (MIDDLE - 0.5, RIGHT - 0.4):
+        via(cell, contact, bus)
+
+
+def pmos_row(cell, base, order):
+    y = base + DIFF_Y
+    gate = bar_centre(y)
+    bus = base + BUS / 2
+    top = y + PMOS_W - CUT_MARGIN
+    x = dummy(cell, RIGHT, y, PMOS_W, PMOS_L, bus, "psdm") + GAP
+    first = x
+    drains = {"p1": [], "PBIAS": []}
+    for unit in order:
+        source, drain = fingers(cell, x, y, 1, PMOS_W, PMOS_L, "psdm")
+        strap(cell, source, bus, top)
+        if unit == "2":
+            poly_contact(cell, drain, gate)
+            strap(cell, drain, gate, top)
+            via(cell, drain, y + PBIAS_TRACK)
+            drains["PBIAS"].append(drain)
+        else:
+            via(cell, drain, y + P1_TRACK)
+            drains["p1"].append(drain)
+        x = drain + STRIP / 2 + GAP
+    gate_bar(cell, first + STRIP, x - GAP, y)
+    end = dummy(cell, x, y, PMOS_W, PMOS_L, bus, "psdm")
+
+    tap(cell, RIGHT - 0.7, end + 0.7, bus, "nsdm")
+    bus_to(cell, "VDD", end + 0.7, base)
+    to_column(cell, "p1", max(drains["p1"]), y + P1_TRACK)
+    to_column(cell, "PBIAS", max(drains["PBIAS"]), y + PBIAS_TRACK)
+
+
+def reuref_ptat(layout):
+    cell = layout.create_cell("reuref_ptat")
+    for row, order in enumerate(PAIR_ROWS):
+        centre = pair_row(cell, row * BAND, order)
+        if centre is not None:
+            xm1 = (centre, row * BAND + BUS / 2)
+    for row, net in enumerate(["PCAS", "PCAS", "PBIAS"]):
+        strips = capacitor_band(cell, row * BAND, net)
+    tap(cell, strips[0] - 1, strips[-1] + 1, CAP_TAP, "nsdm", bus=0.6)
+    box(cell, "met1", strips[-1] + 1, CAP_TAP - 0.3, COLUMNS["VDD"], CAP_TAP + 0.3)
+    ncas_band(cell, CASCODE_BASE)
+    pcas_band(cell, PMOS_BASE)
+    for row, order in enumerate(PMOS_ROWS):
+        pmos_row(cell, PMOS_BASE + row * SMALL_BAND, order)
+
+    # n-wells, every PMOS in them low-threshold
+    top = PMOS_BASE + SMALL_BAND + DIFF_Y + PMOS_W + 0.55
+    for x1, y1, x2, y2 in ((MIDDLE - 0.4, 0, WELL_RIGHT, CAP_TAP + 0.45), (-1, PMOS_BASE - 0.5, WELL_RIGHT, top)):
+        box(cell, "nwell", x1, y1, x2, y2)
+        box(cell, "lvtn", x1, y1, x2, y2)
+
+    # trunks, from each net's lowest track to its highest
+    pair_y = [row * BAND + DIFF_Y for row in range(3)]
+    cascode_y = CASCODE_BASE + DIFF_Y
+    pmos_y = [PMOS_BASE + row * SMALL_BAND + DIFF_Y for row in range(2)]
+    spans = {
+        "NR1": (pair_y[0] + NR1_TRACK, pair_y[2] + NR1_TRACK),
+        "n2": (pair_y[0] + N2_TRACK, cascode_y + 2),
+        "NGATE": (bar_centre(pair_y[0]), pmos_y[0] + NGATE_TRACK),
+        "PCAS": (bar_centre(pair_y[0]), pmos_y[0] + PCAS_TRACK),
+        "PBIAS": (bar_centre(pair_y[2]), pmos_y[1] + PBIAS_TRACK),
+        "ncasn": (bar_centre(cascode_y), pmos_y[0] + NCASN_TRACK),
+        "p1": (pmos_y[0] + P1_TRACK, pmos_y[1] + P1_TRACK),
+    }
+    for net, (low, high) in spans.items():
+        trunk(cell, COLUMNS[net], low - TRUNK / 2, high + TRUNK / 2)
+    trunk(cell, COLUMNS["VSS"], 0, CASCODE_BASE + BUS, width=1)
+    trunk(cell, COLUMNS["VDD"], 0, PMOS_BASE + SMALL_BAND + BUS, width=1)
+
+    # ports; VSS under XM1 and VDD where the mirror's buses meet, where the level above connects
+    label(cell, "VSS", *xm1)
+    label(cell, "VDD", COLUMNS["VDD"], PMOS_BASE + BUS / 2)
+    for net in ("NR1", "NGATE", "PCAS", "PBIAS"):
+        label(cell, net, COLUMNS[net], sum(spans[net]) / 2)
+    return cell
+
+
+CELLS = {"reuref_mirror": reuref_mirror, "reuref_ptat": reuref_ptat}
 
 
 def main():

@@ -62,9 +62,4 @@ XCpc VDD PCAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=80 L=20 ad=23.2 as=23.2 pd=1
 * ncasn decoupling to VSS, 2.9 pF, against XM2cas's overlap to pbias
 XCnc VSS ncasn VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* wire loads
-Cw_pbias PBIAS VSS 20f
-Cw_ngate NGATE VSS 20f
-Cw_nr1 NR1 VSS 30f
-
 .ends reuref_ptat
