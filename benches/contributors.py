@@ -129,6 +129,7 @@ LEFT_OUT = [
     ("reuref_ptat", r"xcp[bc]|xcnc", "gate capacitors"),
     ("reuref_ctat", r"xccb", "gate capacitor"),
     ("reuref_amp", r"xcc|xcnb", "Miller and gate capacitors"),
+    ("reuref_sum", r"xcib", "gate capacitor"),
     ("reuref_mirror", r"xc[bg]|xmd[01]", "gate capacitors and dummies"),
 ]
 
