@@ -93,3 +93,13 @@ Matching figure moved by the mismatch draw
 ------------------------------------------
 
 With the extracted mirror in place of its schematic, the worst pair of the 30-sample matching run read 0.686% against 0.438% (tt). The extracted netlist holds each branch as sixteen fingers, so each sample draws its random numbers in another order and the runs are different dies. Mirror-only decks with 200 seeds gave the same sigma of the difference between two tails, 0.1725% extracted and 0.1726% schematic. Nothing was changed, and every new instance anywhere in the circuit moves the draws the same way.
+
+Amplifier out of saturation at fs and 85 C
+------------------------------------------
+
+The crossed-corner run found the phase margin at 43.9 degrees at fs, 85 C, 1.62 V and code 0, against 60 degrees or more at the locked corners (schematic amplifier, extracted core and mirror). XMO, the second stage's PMOS, sat 52 mV into triode, because its source-drain voltage is the pass units' Vsg and it ran at four times their current density. The input pair sat 64 mV into triode under a folding node at 0.51 V, which the L 16 ncas diode put there, and the loop's DC gain fell from 110 to 64 dB. A wider XMO (W 16) lifted its gate by 0.29 V and put the load cascode XMLCA 0.28 V into triode, and the phase margin went below zero at every hot corner, because Cc feeds the current buffer through XMLCA. Taps of 5 of 9 units instead of 4 of 9 also made it worse (28 degrees). The pass units and CTAT copies now run at W 4 L 8, which raises cbias' Vsg by about 0.15 V, the folding sinks are W 24 L 8, the ncas diode is L 10 and XMO is W 3 L 4. Every amplifier device is 60 mV or more into saturation at fs and 85 C, and the worst phase margin over the locked and crossed corners is 64.2 degrees (fs_hot).
+
+Supply ripple through IBIAS near 500 MHz
+----------------------------------------
+
+At fs and at ff, both at 85 C and 1.62 V, the tail ripple for 100 mV rose to 1.55% and 1.00% at 500 MHz. The IBIAS line moved by 7 to 11 mV/V near 500 MHz through the junction and overlaps of its PMOS feed in reuref_sum, and the tail cascodes passed it on. A 3.4 pF NMOS capacitor from IBIAS to VSS in reuref_sum brought it to 0.55% (fs_hot), and 0.50% or less at every other corner.

@@ -115,7 +115,7 @@ The plan of reuref was read against the specification before any netlist was wri
    * - R21
      - The untrimmed tail spread (one sigma 1.8% in the 30-sample tt run, 2.2% in a 100-sample one) leaves no room in the 2.26% of trim reach past 50 uA at ff_hot. The W 4 L 2 PMOS units and the error amplifier's offset, multiplied by 9/4 through the taps, dominate it.
      - serious
-     - The contributors were measured (doc/mismatch.rst). The amplifier's sinks and loads and every pbias and cbias unit have four times the area at the same W/L, the input pair is W 12 L 1.5 with a 9.5 pF Miller capacitor, and the copies of the sum were retuned for the drift. Sigma fell to 1.0% (schematic, tt). Three sigma, about 3.0%, still exceeds the 2.36% of reach, so the project row trim_reach is out of reach after three recorded attempts, and a die three sigma out at a resistor corner is left to the model.
+     - The contributors were measured (doc/mismatch.rst). The amplifier's sinks and loads and every pbias and cbias unit have four times the area at the same W/L, the input pair is W 12 L 1.5 with a 9.5 pF Miller capacitor, and the copies of the sum were retuned for the drift. Sigma fell to about 0.95% (tt). Three sigma, about 2.8%, still exceeds the 2.36% of reach, so the project row trim_reach is out of reach after three recorded attempts, and a die three sigma out at a resistor corner is left to the model.
      - trim_reach (printed as unmet), spread_before_trim_mismatch, make contributors
    * - R22
      - On the 1 us ramp the tails overshoot their final value for about 2 us after power-up, and no row limits it.

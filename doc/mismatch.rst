@@ -1,9 +1,9 @@
 Mismatch of the untrimmed tail
 ==============================
 
-Before trim, the mean of the four tails at code 8 varies from die to die by about 1.0% (one sigma, tt). The largest share comes from the reference core, its MP2 side and M1 first, then from the error amplifier's input pair and from the PMOS units that copy pbias and cbias. The tail mirror, the resistors and the pnp add little. The trim has to absorb three sigma of this spread on top of the resistor corner, so the figure sets how much reach the trim needs past 50 uA.
+Before trim, the mean of the four tails at code 8 varies from die to die by about 0.95% (one sigma, tt). The largest share comes from the reference core, its MP2 side and M1 first, then from the error amplifier's input pair and from the PMOS units that copy pbias and cbias. The tail mirror, the resistors and the pnp add little. The trim has to absorb three sigma of this spread on top of the resistor corner, so the figure sets how much reach the trim needs past 50 uA.
 
-Every figure below is from the schematic at tt. The table is made by ``make contributors`` and kept beside this page in ``doc/mismatch_contributors.csv``, whose first line names the netlists it measured. The model of the reference reads that file.
+The sensitivities and group sigmas below are from the schematic at tt, and the mismatch run is from the whole circuit with reuref_ptat and reuref_mirror extracted. The table is made by ``make contributors`` and kept beside this page in ``doc/mismatch_contributors.csv``, whose first line names the netlists it measured. The model of the reference reads that file.
 
 How the figures are made
 ------------------------
@@ -36,13 +36,13 @@ Groups are listed by size of contribution. The sign is that of ``S``: it shows w
      - 5
      - W 8 L 4
      - 0.728 mV
-     - +0.717 %/mV
-     - +0.522%
+     - +0.716 %/mV
+     - +0.521%
    * - core pair, M1
      - 1
      - W 72 L 0.5 nf 4
      - 0.646 mV
-     - -0.649 %/mV
+     - -0.648 %/mV
      - -0.419%
    * - amplifier input, INN side
      - 2
@@ -56,85 +56,85 @@ Groups are listed by size of contribution. The sign is that of ``S``: it shows w
      - 1.688 mV
      - -0.158 %/mV
      - -0.266%
-   * - pass units
-     - 13
-     - W 8 L 4
-     - 0.454 mV
-     - +0.466 %/mV
-     - +0.211%
-   * - CTAT copies of the sum
-     - 15
-     - W 7.72 L 4
-     - 0.430 mV
-     - -0.463 %/mV
-     - -0.199%
    * - PTAT copies of the sum
      - 12
      - W 8.32 L 4
      - 0.461 mV
-     - -0.424 %/mV
+     - -0.423 %/mV
      - -0.195%
    * - core mirror, MP1 side
      - 5
      - W 8 L 4
      - 0.728 mV
-     - -0.251 %/mV
+     - -0.250 %/mV
      - -0.182%
-   * - amplifier folding sink, INP side
-     - 1
-     - W 12 L 8
-     - 0.373 mV
-     - -0.463 %/mV
-     - -0.172%
-   * - amplifier folding sink, INN side
-     - 1
-     - W 12 L 8
-     - 0.373 mV
-     - +0.462 %/mV
-     - +0.172%
    * - amplifier load, output side
      - 1
      - W 20 L 8
-     - 0.632 mV
-     - -0.268 %/mV
-     - -0.170%
+     - 0.637 mV
+     - -0.260 %/mV
+     - -0.166%
    * - amplifier load, diode side
      - 1
      - W 20 L 8
-     - 0.632 mV
-     - +0.268 %/mV
-     - +0.170%
+     - 0.637 mV
+     - +0.260 %/mV
+     - +0.166%
+   * - amplifier folding sink, INN side
+     - 1
+     - W 24 L 8
+     - 0.258 mV
+     - +0.637 %/mV
+     - +0.164%
+   * - amplifier folding sink, INP side
+     - 1
+     - W 24 L 8
+     - 0.258 mV
+     - -0.637 %/mV
+     - -0.164%
    * - core pair, M2
      - 8
      - W 72 L 0.5 nf 4
      - 0.229 mV
-     - +0.655 %/mV
-     - +0.150%
+     - +0.654 %/mV
+     - +0.149%
    * - tail mirror, reference
      - 8
      - W 16 L 8
      - 0.112 mV
-     - -1.160 %/mV
+     - -1.159 %/mV
      - -0.130%
+   * - pass units
+     - 13
+     - W 4 L 8
+     - 0.404 mV
+     - +0.274 %/mV
+     - +0.111%
+   * - CTAT copies of the sum
+     - 15
+     - W 3.86 L 8
+     - 0.384 mV
+     - -0.273 %/mV
+     - -0.105%
    * - tail mirror, four outputs
      - 32
      - W 16 L 8
      - 0.056 mV
-     - +1.168 %/mV
+     - +1.167 %/mV
      - +0.065%
 
-The root-mean-square sum of all 57 groups is 0.96%.
+The root-mean-square sum of all 57 groups is 0.92%.
 
 Sum against the mismatch run
 ----------------------------
 
-The mismatch run takes the untrimmed tails at code 8 through signoff's own sample mechanism (30 fixed-seed samples, tt, kit mismatch models on every device). It gives a sigma of 1.02% of the 50.49 uA sample mean, against 0.96% for the sum of the table. A sigma from 30 samples scatters by about 13% by itself, so the two agree. With the same design a 100-sample run gave 1.01%.
+The mismatch run takes the untrimmed tails at code 8 through signoff's own sample mechanism (30 fixed-seed samples, tt, kit mismatch models on every device). It gives a sigma of 0.95% of the 50.51 uA sample mean, against 0.92% for the sum of the table. A sigma from 30 samples scatters by about 13% by itself, so the two agree.
 
 What the table means
 --------------------
 
 The first netlists had a sum of 2.24% (2.16% in a 100-sample run, 1.84% in the 30-sample one). Almost two thirds of that variance came from the error amplifier, whose input pair had 13 uS a side against 83 uS in each folding sink and 53 uS in each load, so a sink offset counted 6.4 times at the input, and the 4-of-9 taps multiplied the input offset by 9/4. The rest came mostly from the W 4 L 2 PMOS units. Three changes brought the sum to 0.96%: the sinks and loads at four times the area at the same W/L, every pbias and cbias unit at W 8 L 4 (four times the area at the same W/L, so the Vsg that every stack was set with is kept), and an input pair of W 12 L 1.5 with 31 uS a side. The copies of the sum were retuned to W 8.32 and W 7.72 because the longer units took away part of the temperature slope that the copies' own drain-voltage error had given the PTAT share. doc/design_failures.rst has the figures of each step.
 
-What is left is spread over the core (MP2 0.52%, M1 0.42%, MP1 0.18%, M2 0.15%), the input pair (0.27% a side) and the copies and pass units (about 0.2% each). The core's pair and mirror also set its inversion level, on which the trim step depends, so they are the last place to add area.
+Later the pass units and the CTAT copies went to W 4 L 8, and the folding sinks to W 24 L 8, to keep the amplifier in saturation at fs and 85 C, which brought the sum to 0.92%. What is left is spread over the core (MP2 0.52%, M1 0.42%, MP1 0.18%, M2 0.15%), the input pair (0.27% a side), the amplifier's loads and sinks (about 0.17% each) and the copies and pass units (0.10 to 0.19%). The core's pair and mirror also set its inversion level, on which the trim step depends, so they are the last place to add area.
 
-At 1.0% one sigma, three sigma is about 3.0%, against 2.36% of reach past 50 uA that the trim leaves at ff_hot. The project row trim_reach, which asks for 5.5%, is therefore out of reach, and the after-trim error of a die three sigma out at a resistor corner is left to the model.
+At 0.95% one sigma, three sigma is about 2.8%, against 2.36% of reach past 50 uA that the trim leaves at ff_hot. The project row trim_reach, which asks for 5.5%, is therefore out of reach, and the after-trim error of a die three sigma out at a resistor corner is left to the model.
