@@ -24,17 +24,30 @@ I_P comes from a beta multiplier in weak inversion and rises with temperature. I
  VSS ───────────────────────────────────────────────────────────────────────
 ```
 
-| Block | File | Contents |
-|---|---|---|
-| reuref_startup | netlist/reuref_startup.spice | Pulls pbias down while the core's NMOS gate sits low, then lets go |
-| reuref_ptat | netlist/reuref_ptat.spice | 1:8 beta multiplier at an inversion coefficient near 0.1 (I_P about 10 uA), cascode lines pcas and ncasn |
-| reuref_amp | netlist/reuref_amp.spice | Folded-cascode first stage with PMOS inputs, PMOS common-source second stage, current-buffer Miller capacitor into a VDD-referenced node |
-| reuref_ctat | netlist/reuref_ctat.spice | pnp fed from a PTAT copy, cascoded pass PMOS into nr2, matched 4-of-9 taps that put both amplifier inputs near 0.33 V |
-| reuref_sum | netlist/reuref_sum.spice | PTAT and CTAT copies summed under one low-voltage cascode, and the 4 uA bias of the tail cascodes |
-| reuref_mirror | netlist/reuref_mirror.spice | NMOS low-voltage cascode mirror, 1024 um2 of gate per branch as unit instances, dummies at both ends |
-| reuref_trim | netlist/reuref_trim.spice | R1 and R2 conductance DACs (a base leg and binary legs of unit resistors, NMOS switches at VSS) and the pin buffers |
+| Block | File | View | Contents |
+|---|---|---|---|
+| reuref_startup | netlist/reuref_startup.spice | schematic | Pulls pbias down while the core's NMOS gate sits low, then lets go |
+| reuref_ptat | netlist/reuref_ptat.spice | drawn, extracted | 1:8 beta multiplier at an inversion coefficient near 0.1 (I_P about 10 uA), cascode lines pcas (self-cascode sink) and ncasn, gate-line decoupling |
+| reuref_amp | netlist/reuref_amp.spice | schematic | Folded-cascode first stage with PMOS inputs, PMOS common-source second stage, current-buffer Miller capacitor (about 9.5 pF) into a VDD-referenced node |
+| reuref_ctat | netlist/reuref_ctat.spice | schematic | pnp fed from a PTAT copy, cascoded pass PMOS into nr2, matched 4-of-9 taps that put both amplifier inputs near 0.33 V |
+| reuref_sum | netlist/reuref_sum.spice | schematic | PTAT and CTAT copies summed under one low-voltage cascode, and the 4 uA bias of the tail cascodes with its decoupling |
+| reuref_mirror | netlist/reuref_mirror.spice | drawn, extracted | NMOS low-voltage cascode mirror, 1024 um2 of gate per branch, common centroid with dummies at both ends |
+| reuref_trim | netlist/reuref_trim.spice | schematic | R1 and R2 conductance DACs (a base leg and binary legs of unit resistors, NMOS switches at VSS) and the pin buffers |
 
-The top, netlist/reuref.spice, instantiates the seven leaves and nothing else.
+The top, netlist/reuref.spice, instantiates the seven leaves and nothing else. The schematic blocks carry estimated wire loads, and the drawn ones are simulated from their extracted layout (capacitance only).
+
+## Layout
+
+reuref_ptat and reuref_mirror are drawn in common centroid by layout/reuref_layout.py with KLayout's klayout.db on the kit's layers (`make gds`), and each is signed off on its own (signoff/reuref_ptat.toml and signoff/reuref_mirror.toml: DRC in the kit's KLayout deck and Magic's full rules, LVS, and one row on the block alone). doc/layout.rst describes the patterns and the computed rail drops.
+
+| Cell | Size | Own row | Worst over tt, ss_cold, ff_hot (extracted) |
+|---|---|---|---|
+| reuref_ptat | 78.95 x 116.5 um (9,198 um2) | core_line, I_P from 1.62 to 1.98 V, within +-0.5% | 0.297% (ss_cold) |
+| reuref_mirror | 214.9 x 79.65 um (17,117 um2) | mirror_gain, each tail against the input at 0.5 and 1.2 V, within +-0.5% | 0.044% (ff_hot) |
+
+![reuref_ptat](doc/img/reuref_ptat.png)
+
+![reuref_mirror](doc/img/reuref_mirror.png)
 
 | Port | Direction | Range | Meaning |
 |---|---|---|---|
@@ -49,31 +62,33 @@ The code follows conductance, so each step adds about 2.15% of I_mid, the mean o
 
 ## Results
 
-Figures are from `signoff run signoff/reuref.toml` on the schematic (the run's spec/table.md), at the corners tt (27 C, 1.8 V), ss_cold (ss, -20 C, 1.62 V, high resistance and capacitance) and ff_hot (ff, 85 C, 1.98 V, low resistance and capacitance). The mismatch rows use 30 fixed-seed samples at tt. No layout exists yet, so no figure is extracted.
+Figures are from `signoff run signoff/reuref.toml` (its spec/table.md), as run by .ci/run on a clean clone, with reuref_ptat and reuref_mirror extracted from their layout and the other five blocks as schematics. signoff labels such a mixed run "on the schematic". The corners are tt (27 C, 1.8 V), ss_cold (ss, -20 C, 1.62 V, high resistance and capacitance) and ff_hot (ff, 85 C, 1.98 V, low resistance and capacitance), and the mismatch rows use 30 fixed-seed samples at tt.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| function_typical, tail after power-up | +-5% | 0.90% | tt | met |
-| function, tail after power-up | +-5% | 0.90% | tt | met |
-| accuracy, branch after trim | +-5% | 1.08% | tt, 1.98 V | met |
-| accuracy_mismatch | +-5% | -1.83% | tt, 1.62 V, sample 13 | met |
-| matching, worst pair | 1.5% | 0.44% | tt, sample 6 | met |
-| drift, box method | 250 ppm/C | 49 ppm/C | ff_hot, 1.62 V | met (also the 100 ppm/C stretch row) |
-| trim_span | at least 16% | 16.10% | ff_hot, 1.98 V | met |
-| trim_step | 0 to 2.2% | 2.157% | ss_cold, 1.62 V | met |
-| trim_step_mismatch | 0 to 2.2% | 2.181% | tt, 1.62 V, sample 29 | met |
-| spread_before_trim (reported) | none | -11.0 to 17.9% | ss_cold, ff_hot | reported |
-| spread_before_trim_mismatch (reported) | none | -2.5 to 5.6% | tt samples | reported |
-| supply_ripple | 1% | 1.63% | ss_cold, AC sweep | open |
-| startup | +-1% | -0.018% | ss_cold, code 0 | met |
-| phase_margin | at least 50 deg | 67.1 deg | ss_cold, code 0, -20 C, 1.98 V | met |
-| supply_current | 520 uA | 406 uA | tt, code 15 | met |
-| noise_stretch (stretch) | 0.1% | 0.144% | ff_hot | missed, gates nothing |
-| startup_release (project) | 0.1% of I_P | 3.4e-5% | ff_hot, code 0 | met |
-| trim_reach (project) | at least 5.5% | 2.26% | ff_hot, 1.62 V | open |
+| function_typical, tail after power-up | +-5% | -0.97% | tt | met |
+| function, tail after power-up | +-5% | -0.97% | tt | met |
+| accuracy, branch after trim | +-5% | -1.36% | tt, 1.62 V | met |
+| accuracy_mismatch | +-5% | -1.60% | tt, 1.62 V, sample 22 | met |
+| matching, worst pair | 1.5% | 0.54% | tt, sample 26 | met |
+| drift, box method | 250 ppm/C | 37 ppm/C | ff_hot, 1.62 V | met (also the 100 ppm/C stretch row) |
+| trim_span | at least 16% | 16.09% | ss_cold, 1.98 V | met |
+| trim_step | 0 to 2.2% | 2.156% | ff_hot, 1.62 V | met |
+| trim_step_mismatch | 0 to 2.2% | 2.172% | tt, 1.62 V, sample 18 | met |
+| spread_before_trim (reported) | none | -10.6 to 18.0% | ss_cold, ff_hot | reported |
+| spread_before_trim_mismatch (reported) | none | -1.4 to 3.7% | tt samples | reported |
+| supply_ripple | 1% | 0.32% | ff_hot, AC sweep at 500 MHz | met |
+| startup | +-1% | 0.000% | every corner and code | met |
+| phase_margin | at least 50 deg | 71.7 deg | ff_hot, code 0, 85 C, 1.62 V | met |
+| supply_current | 520 uA | 405 uA | tt, code 15 | met |
+| noise_stretch (stretch) | 0.1% | 0.114% | ff_hot | missed, gates nothing |
+| startup_release (project) | 0.1% of I_P | 3.5e-5% | ff_hot, code 0 | met |
+| trim_reach (project) | at least 5.5% | 2.18% | ff_hot, 1.62 V | out of reach, open |
 | model_agreement, logic_*, flow_* | | | | not built yet |
 
-The open items, with their reasons, are listed in signoff/pending, which CI prints.
+On the 1 us ramp the tails overshoot their final value by 25 to 46% for about 2 us after power-up (46% at ss_cold, code 15), and on the 100 us ramp by 4 to 14%, from the start-up bench's overshoot_pct in the same run. No row limits it.
+
+trim_reach asks the end codes to reach three sigma of the untrimmed mismatch past 50 uA beyond the resistor corners. The untrimmed sigma is now about 0.95% (doc/mismatch.rst), and the resistor corner takes about 14% of the 16% trim range, so three attempts (doc/records/) left it out of reach, and it stays printed as unmet. The crossed corners (doc/crossed_corners.rst, `make crossed`, not in CI) hold every other row that their benches judge. The open items, with their reasons, are listed in signoff/pending, which CI prints.
 
 ## Use
 
@@ -81,34 +96,40 @@ The main job powers up the whole circuit at the typical corner, chooses the code
 
     make tails
 
-The tests of the project's own measurements (trim search, span and step, box drift, worst pair, ripple, settling, phase margin, noise integration, the ngspice session):
+The tests of the project's own measurements (trim search, span and step, box drift, worst pair, ripple, settling, overshoot, phase margin, noise integration, the mirror's gain, the core's line regulation, the mismatch contributors, the ngspice session):
 
     make test
 
-`make sim BENCH=loop CORNER=ss_cold` runs one bench at one corner, and `make signoff` runs the whole sign-off.
+`make sim BENCH=loop CORNER=ss_cold` runs one bench at one corner, and `make signoff` runs the whole sign-off. `make gds` draws the two layouts into build/gds, which the sign-off needs, and `make layout-png` redraws their pictures in doc/img.
+
+Two longer runs are kept out of CI, and their results are recorded in doc/: `make contributors` measures the mismatch contributors of the untrimmed tail (doc/mismatch.rst and doc/mismatch_contributors.csv, about 2 minutes), and `make crossed` runs the benches at eight crossed corners (doc/crossed_corners.rst, about 9 minutes on 8 cores).
 
 ## Tools
 
-The project needs ngspice 45 with libngspice, Python 3 with numpy and pytest, GNU make, the SKY130 kit under $PDK_ROOT, and `signoff`, the machine's sign-off command, which runs the benches at every corner and judges each figure against the specification's limits in signoff/reuref.limits.toml. Only a run whose last line is SIGNOFF PASS is signed off. While items stand in signoff/pending, the last line is SIGNOFF OPEN.
+The project needs ngspice 45 with libngspice, Python 3 with numpy, pytest and KLayout's klayout module, GNU make, the SKY130 kit under $PDK_ROOT, Magic and Netgen (which signoff runs on the drawn cells), and `signoff`, the machine's sign-off command, which runs the benches at every corner and judges each figure against the specification's limits in signoff/reuref.limits.toml. Only a run whose last line is SIGNOFF PASS is signed off. While items stand in signoff/pending, the last line is SIGNOFF OPEN.
 
 ## Run times
 
-Measured in one `signoff run` on 8 cores (84 CPU-minutes, 11 minutes of wall time).
+Measured in one run of .ci/run on 8 cores: 7.4 minutes of wall time and 50 CPU-minutes, almost all of it the sign-off of signoff/reuref.toml (405 s for its rows, and 15 s for the planted fault). The two drawn cells take under 20 s each.
 
 | Bench | Runs | Seconds a run |
 |---|---|---|
-| trim | 99 (9 corner runs, 90 mismatch runs) | about 45 |
+| trim | 99 (9 corner runs, 90 mismatch runs) | about 25 |
 | tails | 3 | 16 |
-| psrr | 3 | 69 |
+| psrr | 3 | 70 |
 | startup | 6 | 12 |
 | loop | 24 | 3 |
-| match | 30 | 3 |
+| match | 30 | 2 |
 | noise | 3 | 8 |
 | supply | 2 | 4 |
 
-ngspice runs the kit's models in its HSPICE mode, as signoff does, and in that mode every point of a dc sweep is solved from scratch with gmin stepping, which is why the trim bench dominates. On a 2-core machine the whole run takes about 45 minutes.
+ngspice runs the kit's models in its HSPICE mode, as signoff does, and in that mode every point of a dc sweep is solved from scratch with gmin stepping, which is why the trim bench dominates. On a 2-core machine the whole run takes about 30 minutes.
 
 ## Documents
 
 - doc/design_review.rst: the review of the plan, each failing case with its fix and the run that covers it.
 - doc/design_failures.rst: the failures met while building, with cause and fix.
+- doc/layout.rst: how reuref_ptat and reuref_mirror are drawn, and their computed rail drops.
+- doc/mismatch.rst: the mismatch contributors of the untrimmed tail.
+- doc/crossed_corners.rst: the benches at the crossings of process, supply, temperature and passives.
+- doc/records/: the three recorded attempts at trim_reach.
