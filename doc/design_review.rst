@@ -110,7 +110,7 @@ The plan of reuref was read against the specification before any netlist was wri
    * - R20
      - At ss_cold the tail ripple for 100 mV on VDD reached 1.63% near the CTAT loop's crossover (1.1 to 2.3 MHz), and 1.01% at tt. pcas followed VDD only to 31 mV/V, because its sink copied ncasn, which an uncascoded pbias copy feeds, and the Miller capacitor, ending one source-gate voltage under pcas, made cbias copy pcas near crossover. Above 1 MHz about 50 fF to VSS on pbias and the undecoupled ncasn and nbias lines added 10 to 30 mV/V.
      - serious
-     - The pcas sink is a self-cascode (12 MOhm at ss_cold), pcas is decoupled with 12 pF and pbias with 3.4 to 4.7 pF to VDD, and ncasn and nbias get 2.9 pF each to VSS. The worst ripple is 0.33% at ss_cold (AC, at 500 MHz) and 0.21% with the sine at the 1.33 MHz crossover (schematic, psrr bench at tt, ss_cold and ff_hot).
+     - The pcas sink is a self-cascode (12 MOhm at ss_cold), pcas is decoupled with 12 pF and pbias with 3.4 to 4.7 pF to VDD, and ncasn and nbias get 2.9 pF each to VSS. The worst ripple was then 0.33% at ss_cold (AC, at 500 MHz, schematic). The crossed corners later showed 1.55% at 500 MHz at fs, 85 C and 1.62 V through the IBIAS line, which a 3.4 pF capacitor on IBIAS in reuref_sum brought to 0.55%. The sign-off run with the core and mirror extracted reads 0.32% (ff_hot).
      - supply_ripple at every corner (AC and four sines, the third at the crossover), startup at codes 0 and 15, phase_margin
    * - R21
      - The untrimmed tail spread (one sigma 1.8% in the 30-sample tt run, 2.2% in a 100-sample one) leaves no room in the 2.26% of trim reach past 50 uA at ff_hot. The W 4 L 2 PMOS units and the error amplifier's offset, multiplied by 9/4 through the taps, dominate it.

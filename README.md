@@ -123,7 +123,7 @@ Measured in one run of .ci/run on 8 cores: 7.4 minutes of wall time and 50 CPU-m
 | noise | 3 | 8 |
 | supply | 2 | 4 |
 
-ngspice runs the kit's models in its HSPICE mode, as signoff does, and in that mode every point of a dc sweep is solved from scratch with gmin stepping, which is why the trim bench dominates. On a 2-core machine the whole run takes about 30 minutes.
+ngspice runs the kit's models in its HSPICE mode, as signoff does, and in that mode every point of a dc sweep is solved from scratch with gmin stepping, which is why the trim bench dominates. On a 2-core machine the whole run should take about 30 minutes, estimated from the CPU time and not measured.
 
 ## Documents
 
