@@ -110,7 +110,7 @@ The project needs ngspice 45 with libngspice, Python 3 with numpy, pytest and KL
 
 ## Run times
 
-Measured in one run of .ci/run on 8 cores: 7.4 minutes of wall time and 50 CPU-minutes, almost all of it the sign-off of signoff/reuref.toml (405 s for its rows, and 15 s for the planted fault). The two drawn cells take under 20 s each.
+Measured in two runs of .ci/run on 8 cores: 6.6 and 7.4 minutes of wall time and 45 to 50 CPU-minutes, almost all of it the sign-off of signoff/reuref.toml (360 to 405 s for its rows, and 15 s for the planted fault). The two drawn cells take under 20 s each.
 
 | Bench | Runs | Seconds a run |
 |---|---|---|
