@@ -1,7 +1,6 @@
 """Gain error of each tail of reuref_mirror against its input current."""
 
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -29,7 +28,4 @@ def main(run):
 
 
 if __name__ == "__main__":
-    try:
-        main(Path(os.environ.get("SIGNOFF_DIR", ".")))
-    except (figures.FigureError, OSError) as error:
-        sys.exit(f"mirror bench failed: {error}")
+    figures.run_post(main, "mirror")

@@ -1,9 +1,12 @@
 reuref_mirror gain testbench
 
 * input and cascode bias as reuref_sum delivers them, read through 0 V sources
+* 20 MOhm beside each source stands for the cascoded PMOS copies that feed them.
 Iin 0 feed dc 50u
+Rin feed 0 20meg
 Vin feed isum dc 0
 Ibias 0 ibias dc 4u
+Rbias ibias 0 20meg
 
 * tail loads
 Vhold0 hold0 0 dc 0.5

@@ -1,7 +1,6 @@
 """Line regulation of I_P, the core's current into the R1 DAC, from 1.62 V to 1.98 V."""
 
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -37,7 +36,4 @@ def main(run):
 
 
 if __name__ == "__main__":
-    try:
-        main(Path(os.environ.get("SIGNOFF_DIR", ".")))
-    except (figures.FigureError, OSError) as error:
-        sys.exit(f"ptat bench failed: {error}")
+    figures.run_post(main, "ptat")

@@ -33,6 +33,8 @@ XMcopy3 copy pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 p
 XMcas sink pcas copy vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMsink sink sink 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* The row is the change over the whole supply range, so every run steps through 1.62, 1.8
+* and 1.98 V whatever the corner's own supply.
 .control
 set num_threads=1
 set wr_singlescale

@@ -103,3 +103,8 @@ Supply ripple through IBIAS near 500 MHz
 ----------------------------------------
 
 At fs and at ff, both at 85 C and 1.62 V, the tail ripple for 100 mV rose to 1.55% and 1.00% at 500 MHz. The IBIAS line moved by 7 to 11 mV/V near 500 MHz through the junction and overlaps of its PMOS feed in reuref_sum, and the tail cascodes passed it on. A 3.4 pF NMOS capacitor from IBIAS to VSS in reuref_sum brought it to 0.55% (fs_hot), and 0.50% or less at every other corner.
+
+Planted layout fault that broke the layout script
+-------------------------------------------------
+
+The first planted fault for reuref_mirror was a typo in one row of the unit pattern that put the pair of units meant for s2 on s1's strap. The script then found a row with no unit of s2, failed on an empty list while routing that branch's track, and the fault's build stopped, which signoff rightly counts as no catch. The planted fault is now an off-by-one in the placement of each row's left half, which the script draws and LVS refuses.

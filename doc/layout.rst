@@ -83,7 +83,7 @@ ss_cold   -0.0185              0.0282
 ff_hot    -0.0210              0.0440
 ========= ==================== ====================
 
-The four tails agree to four digits here, because the row runs without mismatch. In the whole circuit at tt (``signoff sim`` with the extracted mirror in place of its schematic), the tail error after power-up is 1.0231% against 1.0232% with the schematic. The worst pair of the 30-sample matching run is 0.686% against 0.438% with the schematic. Both are met. The extracted netlist holds each branch as sixteen fingers, so a sample takes its random numbers in another order than with the schematic, and the two runs are different dies.
+The four tails agree to four digits here, because the row runs without mismatch. In the whole circuit at tt (``signoff sim`` with the extracted mirror in place of its schematic, on the first netlists of the other blocks), the tail error after power-up was 1.0231% against 1.0232% with the schematic, and the worst pair of the 30-sample matching run was 0.686% against 0.438%. Both are met. The extracted netlist holds each branch as sixteen fingers, so a sample takes its random numbers in another order than with the schematic, and the two runs are different dies.
 
 reuref_ptat
 -----------
@@ -173,7 +173,7 @@ ss_cold   0.2970         0.2947
 ff_hot    0.1986         0.1986
 ========= ============== ==============
 
-In the whole circuit, we ran the benches with both drawn cells extracted in place of their schematics (``signoff sim`` on a copy of signoff/reuref.toml with their layout keys) and with the schematics. The trim bench ran at tt without the mismatch rows. Every row is met in both. No percentage moves by more than 0.01 points, the drift by more than 0.3 ppm/C or the phase margin by more than 0.02 deg.
+In the whole circuit, we ran the benches with both drawn cells extracted in place of their schematics (``signoff sim`` on a copy of signoff/reuref.toml with their layout keys) and with the schematics. The trim bench ran at tt without the mismatch rows. These runs used the amplifier, pass stage and sum as they were before the crossed corners changed their bias (doc/crossed_corners.rst), so they show how far extraction moves each figure, and the README gives the sign-off figures of the design as it is. Every row is met in both. No percentage moves by more than 0.01 points, the drift by more than 0.3 ppm/C or the phase margin by more than 0.02 deg.
 
 ================================= ========= ============ ============
 Figure                            Corner    Extracted    Schematic

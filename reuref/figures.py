@@ -2,7 +2,9 @@
 
 import itertools
 import math
+import os
 import re
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -13,6 +15,14 @@ STARTED_CURRENT = 25e-6
 
 class FigureError(ValueError):
     pass
+
+
+def run_post(main, bench):
+    """Run a post script's main on $SIGNOFF_DIR, and exit non-zero on a missing or garbled table."""
+    try:
+        main(Path(os.environ.get("SIGNOFF_DIR", ".")))
+    except (FigureError, OSError) as error:
+        sys.exit(f"{bench} bench failed: {error}")
 
 
 # Reading ngspice output

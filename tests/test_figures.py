@@ -285,3 +285,24 @@ def test_running_keeps_the_edge():
 def test_running_garbled(tails):
     with pytest.raises((FigureError, ValueError)):
         figures.running(tails)
+
+
+# post scripts
+
+def test_run_post_hands_main_the_run_folder(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    seen = []
+    figures.run_post(seen.append, "demo")
+    assert seen == [tmp_path]
+
+
+@pytest.mark.parametrize("error", [FigureError("garbled"), FileNotFoundError("missing")])
+def test_run_post_exits_non_zero_on_a_bad_table(tmp_path, monkeypatch, error):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+
+    def main(run):
+        raise error
+
+    with pytest.raises(SystemExit) as stop:
+        figures.run_post(main, "demo")
+    assert stop.value.code not in (0, None)
