@@ -73,14 +73,14 @@ The largest difference between branch groups is 14 uV (12 uV at 125 mOhm/sq), ag
 Checks
 ~~~~~~
 
-``signoff run signoff/reuref_mirror.toml`` finds no error in the kit's KLayout deck or in Magic's full rules, matches 50 devices and 7 ports in LVS, and judges mirror_gain on the extracted netlist with 852 fF of wiring capacitance. The row takes each tail against the 50 uA input, with 4 uA on IBIAS and the tails held at 0.5 V and at 1.2 V through 50 ohm.
+``signoff run signoff/reuref_mirror.toml`` finds no error in the kit's KLayout deck or in Magic's full rules, matches 50 devices and 7 ports in LVS, and judges mirror_gain on the extracted netlist with 852 fF of wiring capacitance. The row takes each tail against the 50 uA input, with 4 uA on IBIAS (each source with 20 MOhm beside it) and the tails held at 0.5 V and at 1.2 V through 50 ohm. The table is from that run.
 
 ========= ==================== ====================
 Corner    Tails at 0.5 V (%)   Tails at 1.2 V (%)
 ========= ==================== ====================
-tt        -0.0188              0.0337
-ss_cold   -0.0185              0.0282
-ff_hot    -0.0210              0.0440
+tt        -0.0193              0.0347
+ss_cold   -0.0189              0.0290
+ff_hot    -0.0216              0.0455
 ========= ==================== ====================
 
 The four tails agree to four digits here, because the row runs without mismatch. In the whole circuit at tt (``signoff sim`` with the extracted mirror in place of its schematic, on the first netlists of the other blocks), the tail error after power-up was 1.0231% against 1.0232% with the schematic, and the worst pair of the 30-sample matching run was 0.686% against 0.438%. Both are met. The extracted netlist holds each branch as sixteen fingers, so a sample takes its random numbers in another order than with the schematic, and the two runs are different dies.

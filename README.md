@@ -43,7 +43,7 @@ reuref_ptat and reuref_mirror are drawn in common centroid by layout/reuref_layo
 | Cell | Size | Own row | Worst over tt, ss_cold, ff_hot (extracted) |
 |---|---|---|---|
 | reuref_ptat | 78.95 x 116.5 um (9,198 um2) | core_line, I_P from 1.62 to 1.98 V, within +-0.5% | 0.297% (ss_cold) |
-| reuref_mirror | 214.9 x 79.65 um (17,117 um2) | mirror_gain, each tail against the input at 0.5 and 1.2 V, within +-0.5% | 0.044% (ff_hot) |
+| reuref_mirror | 214.9 x 79.65 um (17,117 um2) | mirror_gain, each tail against the input at 0.5 and 1.2 V, within +-0.5% | 0.046% (ff_hot) |
 
 ![reuref_ptat](doc/img/reuref_ptat.png)
 
