@@ -7,7 +7,7 @@ from pathlib import Path
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from reuref import trim
+from reuref import cosim, trim
 from reuref.spice import SpiceError
 
 RAMP = 10e-6
@@ -17,12 +17,18 @@ STEP = 50e-9
 
 
 def main():
+    # code chosen by the trim-search logic in a first power-up at 27 C and 1.8 V
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise trim.MeasureError("SIGNOFF_HEADER or SIGNOFF_NETLIST is not set; run this bench through signoff")
+    code = cosim.choose_code(header, netlist, folder, RAMP, log=folder / "tails.logic.ngspice.log")
+
+    # the rule's code from operating points, for comparison
     fixture = trim.Fixture.from_environment("tails", ramp=RAMP)
     supply, temperature = fixture.supply, fixture.temperature
-
-    # code chosen at 27 C and 1.8 V
     fixture.set(supply=1.8, temperature=27.0, hold=0.85)
-    code = trim.choose_code(fixture.total)
+    rule_code = trim.choose_code(fixture.total)
 
     # Power-up from 0 V at the corner. The transient starts from the ramp's own 0 V point,
     # with no initial conditions, so the start-up circuit has to do its job.
@@ -34,6 +40,8 @@ def main():
     fixture.report_fallbacks()
 
     print(f"code = {code}")
+    print(f"rule_code = {rule_code}")
+    print(f"code_difference = {code - rule_code}")
     for error in trim.branch_error_pct(settled):
         print(f"tail_error_pct = {error:.6g}")
 
