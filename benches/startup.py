@@ -4,6 +4,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from reuref import figures
 
@@ -11,6 +13,7 @@ RAMPS = 2
 LOWEST_SUPPLY = 1.62
 CHECK_DELAY = 50e-6
 FINAL_WINDOW = 10e-6
+CURVE_MARGIN = 5e-6
 INJECTION = "@m.xdut.xstartup.xminject.msky130_fd_pr__nfet_01v8[id]"
 FEED = [f"@m.xdut.xctat.xmf{unit}.msky130_fd_pr__pfet_01v8_lvt[id]" for unit in "abcde"]
 
@@ -25,6 +28,12 @@ for index, (start, ramp, supply) in enumerate(zip(starts, ramps, supplies)):
     time = figures.column(table, "time")
     check = start + ramp * LOWEST_SUPPLY / supply + CHECK_DELAY
     end = time[-1]
+
+    # power-up to just past the check, for the datasheet
+    shown = time <= check + CURVE_MARGIN
+    curve = [time, figures.column(table, "v(vdd)")] + [-figures.column(table, f"i(vhold{branch})") for branch in range(4)]
+    np.savetxt(run / f"startup_curve{index}.txt", np.column_stack(curve)[shown], fmt="%.9g",
+               header="time vdd tail0 tail1 tail2 tail3", comments="")
 
     for branch in range(4):
         tail = -figures.column(table, f"i(vhold{branch})")

@@ -21,8 +21,13 @@ def code_table(fixture, **settings):
     return fixture.code_table()
 
 
+def write_curve(path, names, columns):
+    np.savetxt(path, np.column_stack(columns), fmt="%.9g", header=" ".join(names), comments="")
+
+
 def main():
     fixture = trim.Fixture.from_environment("trim")
+    folder = Path(os.environ["SIGNOFF_DIR"])
     supply = fixture.supply
     figures = []
 
@@ -57,6 +62,14 @@ def main():
         raise SpiceError(f"code 8 reads {again} at the end, {nominal[8]} at the start")
     fixture.close()
     fixture.report_fallbacks()
+
+    # curves for the datasheet
+    tails = [f"tail{branch}" for branch in range(trim.BRANCHES)]
+    chosen = (np.arange(trim.CODES) == code).astype(int)
+    write_curve(folder / "trim_codes.txt", ["code", "chosen", *tails], [np.arange(trim.CODES), chosen, nominal])
+    holds = np.repeat(HOLDS, len(temperatures))
+    write_curve(folder / "trim_temperature.txt", ["temperature", "supply", "hold", *tails],
+                [np.tile(temperatures, len(HOLDS)), np.full(holds.shape, supply), holds, np.concatenate(sweeps)])
 
     print(f"code = {code}")
     for name, value in figures:

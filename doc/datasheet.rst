@@ -1,0 +1,192 @@
+reuref datasheet
+================
+
+reuref is a temperature-compensated current reference on SKY130. It sinks four matched 50 uA tails into the I/Q multipliers of the quadrature vector modulator that sets the fine delay of an impulse-radio timing generator. Each tail is a copy of one sum of a PTAT current from a beta multiplier and a CTAT current made by forcing the emitter-base voltage of a pnp across a poly resistor. Both resistors are res_high_po and the two currents are summed in the ratio that makes the sum rise as fast as the resistor, so the tail holds over temperature. A 4-bit code scales both resistors together, which sets the magnitude without changing the temperature behaviour. The whole circuit runs from one supply of 1.62 to 1.98 V on the kit's 1.8 V devices.
+
+The measured figures on this page come from transistor-level runs of ngspice, and the delay error of the modulator comes from the model. The run that made a table or a picture is named in its caption or at its foot, together with the blocks that were simulated from their extracted layout. In the sign-off configuration reuref_ptat and reuref_mirror are extracted (capacitance only) and the other five blocks are schematics with estimated wire loads. signoff labels such a mixed run "on the schematic".
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 16 18 48
+
+   * - Pin
+     - Direction
+     - Range
+     - Function
+   * - VDD
+     - supply
+     - 1.62 to 1.98 V
+     - single supply
+   * - VSS
+     - ground
+     - 0 V
+     - substrate and ground
+   * - IOUT0..IOUT3
+     - current sink
+     - 0.5 to 1.2 V
+     - tails, 50 uA each, through 50 ohm into the multiplier's tail node
+   * - TRIM0..TRIM3
+     - CMOS input
+     - 0 or VDD
+     - trim code, TRIM3 the MSB, static in operation
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 30
+
+   * - Parameter
+     - Min
+     - Max
+     - Note
+   * - Supply voltage, VDD
+     - 1.62
+     - 1.98
+     - V
+   * - Temperature
+     - -20
+     - 85
+     - C
+   * - Voltage of each tail node, IOUT0..IOUT3
+     - 0.5
+     - 1.2
+     - V, reached through 50 ohm
+   * - Trim pins, TRIM0..TRIM3
+     - 0
+     - VDD
+     - static, held at a rail
+
+The corners of every run are tt (27 C, 1.8 V), ss_cold (ss devices, -20 C, 1.62 V, high resistance and capacitance) and ff_hot (ff devices, 85 C, 1.98 V, low resistance and capacitance). The mismatch rows use 30 fixed-seed samples at tt.
+
+Electrical characteristics
+--------------------------
+
+The trim code of every run is chosen once, at 27 C and 1.8 V with the tails held at 0.85 V, and is then held over supply, temperature and output voltage, as it would be on a trimmed die. The table is written by ``make datasheet`` from the run's own table of values, and the same run leaves the curves in the next sections.
+
+.. include:: datasheet_table.rst
+
+Trim
+----
+
+The code sets the conductance of the R1 and R2 DACs, so the tail follows the code in even steps around I_mid, the mean of codes 7 and 8:
+
+    I(k) = I_mid (1 + (k - 7.5) s),  s = 2.15%
+
+A series resistor of about 3% on each DAC makes the conductance grow slightly slower than the code and flattens the step to within 0.02 points from code 0 to 15. The end codes reach a little over 16% below and above I_mid.
+
+.. list-table:: Trim codes (design values)
+   :header-rows: 1
+   :widths: 15 25 30
+
+   * - Code
+     - TRIM3..TRIM0
+     - Tail against I_mid
+   * - 0
+     - 0000
+     - -16.1%
+   * - 1
+     - 0001
+     - -14.0%
+   * - 2
+     - 0010
+     - -11.8%
+   * - 3
+     - 0011
+     - -9.7%
+   * - 4
+     - 0100
+     - -7.5%
+   * - 5
+     - 0101
+     - -5.4%
+   * - 6
+     - 0110
+     - -3.2%
+   * - 7
+     - 0111
+     - -1.1%
+   * - 8
+     - 1000
+     - +1.1%
+   * - 9
+     - 1001
+     - +3.2%
+   * - 10
+     - 1010
+     - +5.4%
+   * - 11
+     - 1011
+     - +7.5%
+   * - 12
+     - 1100
+     - +9.7%
+   * - 13
+     - 1101
+     - +11.8%
+   * - 14
+     - 1110
+     - +14.0%
+   * - 15
+     - 1111
+     - +16.1%
+
+The code is found once per die by successive approximation, MSB first, at 27 C and 1.8 V with the tails held at 0.85 V. A trial bit is kept when the sum of the four tails is not above 4 x (50 uA + half a nominal step), that is 202.15 uA for a nominal step of 1.075 uA. The sum is compared rather than one tail, because a search on one tail would leave the other three off by their pair differences. The measured step and span are in the table of electrical characteristics, and the picture below shows the tail at every code.
+
+Start-up
+--------
+
+A start-up circuit pulls the gate line of the beta multiplier down while the core's NMOS gate sits low, and lets go once the core runs. The start-up bench ramps VDD from 0 V in 1 us and in 100 us, at codes 0 and 15, and checks every tail 50 us after VDD passes 1.62 V against the end of a 1 ms run. The current left on in the start-up circuit after release is checked too.
+
+Note that the tails overshoot their final value at power-up, and no row limits it. In the last sign-off run (``signoff run signoff/reuref.toml``, reuref_ptat and reuref_mirror extracted, the other five blocks schematic) the startup bench gave overshoot_pct of 25 to 46% on the 1 us ramp (46% at ss_cold, code 15) and 4 to 14% on the 100 us ramp. The table above gives the overshoot of the run that made it.
+
+The start-up picture below shows the shape. In its run (the startup bench at tt, ss_cold and ff_hot, codes 0 and 15) the tails on the 1 us ramp start 0.2 to 0.4 us after VDD has reached its final value, ring with one or two spikes, and are within 1% of their final value 2.3 to 4.8 us after the ramp starts. At ss_cold they fall back to about half of their final value between the spikes. On the 100 us ramp the tails start once VDD passes 0.8 to 1.0 V, and overshoot for 6 to 10 us while VDD is still rising through about 0.9 to 1.2 V.
+
+A multiplier biased by these tails sees up to about 1.5 times its tail current for a microsecond or so, and less than its tail current just before. Its gain and the drop across its loads follow the tail, so its output common mode moves with them. All four tails come from one mirror and move together (in the runs above, which have no mismatch, the four overshoots agree to four digits), so the I/Q ratio, which sets the delay, moves much less than the amplitude. The mismatch runs do not record the overshoot, so how far the tails part during it is not measured. The modulator should not be relied on until 50 us after VDD passes 1.62 V, the point at which the start-up row holds every tail within 1% of its final value.
+
+Curves
+------
+
+Each picture names at its foot the run that made it and the blocks that were extracted in that run. They are written by ``make datasheet`` (doc/datasheet.py) from the data files that the benches leave in their run folders.
+
+.. figure:: img/datasheet_temperature.png
+
+   Tail error after trim against temperature at the three corners (trim bench, temperature sweep at the corner's supply with the output at 0.5 V and 1.2 V). The shaded band of each corner covers the three supplies, both output voltages and the four tails.
+
+.. figure:: img/datasheet_codes.png
+
+   Mean of the four tails against the trim code at 27 C, 1.8 V and 0.85 V output (trim bench, code table). The ring marks the code chosen at each corner.
+
+.. figure:: img/datasheet_ripple.png
+
+   Peak tail ripple for 100 mV on VDD (psrr bench). The lines are the small-signal sweep from 1 kHz to 500 MHz at code 8, and the squares are transients with a 100 mV sine at 1 kHz, 100 kHz, 1.33 MHz and 10 MHz. The dotted line is the 1% limit.
+
+.. figure:: img/datasheet_startup.png
+
+   Power-up with a 1 us and a 100 us ramp at codes 0 and 15 (startup bench). The time axis of the 1 us ramp is logarithmic, and the traces end where the start-up row checks the tails, 50 us after VDD passes 1.62 V.
+
+.. figure:: img/datasheet_noise.png
+
+   Output noise of the highest of the four tails at code 8 (noise bench, .noise), with the integral from 1 kHz to 100 MHz as a share of the tail in the legend.
+
+Delay error of the vector modulator
+-----------------------------------
+
+The delay error that the tail errors cause in the vector modulator is computed by the model of reuref, not by these transistor runs, and its figures are given in doc/model.rst.
+
+Layout
+------
+
+reuref_ptat and reuref_mirror are drawn in common centroid with klayout.db, and both are simulated from their extracted layout (capacitance only) in every run named here. doc/layout.rst describes the patterns.
+
+.. figure:: img/reuref_ptat.png
+
+   reuref_ptat, 78.95 x 116.5 um, a picture of the GDS that layout/reuref_layout.py draws (``make layout-png``).
+
+.. figure:: img/reuref_mirror.png
+
+   reuref_mirror, 214.9 x 79.65 um, a picture of the GDS that layout/reuref_layout.py draws (``make layout-png``).

@@ -1,0 +1,1 @@
+* reuref_amp, schematic (datasheet test case)

@@ -1,0 +1,1 @@
+* reuref_ctat, schematic (datasheet test case)

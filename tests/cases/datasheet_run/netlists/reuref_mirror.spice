@@ -1,0 +1,1 @@
+* reuref_mirror, extracted (datasheet test case)

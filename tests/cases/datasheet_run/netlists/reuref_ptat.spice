@@ -1,0 +1,1 @@
+* reuref_ptat, extracted (datasheet test case)

@@ -1,0 +1,1 @@
+* reuref_startup, schematic (datasheet test case)

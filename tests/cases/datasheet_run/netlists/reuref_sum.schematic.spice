@@ -1,0 +1,1 @@
+* reuref_sum, schematic (datasheet test case)

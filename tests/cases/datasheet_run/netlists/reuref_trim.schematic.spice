@@ -1,0 +1,1 @@
+* reuref_trim, schematic (datasheet test case)
