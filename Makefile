@@ -19,6 +19,22 @@ signoff:
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/sim-$(BENCH)
 
+# trim-search logic: bench and reset test in Icarus, then the stock OpenROAD flow (about 2 minutes)
+.PHONY: logic flow
+
+logic:
+	signoff sim $(CONFIG) logic --corner tt --out build/sim-logic
+
+flow:
+	signoff sim $(CONFIG) flow --corner tt --out build/sim-flow
+
+# datasheet curves into doc/img and its table into doc/datasheet_table.rst, from the last sign-off run
+.PHONY: datasheet
+DATASHEET_RUNS ?= build/signoff/reuref
+
+datasheet:
+	python3 doc/datasheet.py $(DATASHEET_RUNS)
+
 # layouts into build/gds, and their pictures into doc/img
 .PHONY: gds layout-png
 PYTHON_EXE ?= python3
@@ -45,6 +61,20 @@ crossed:
 	    > build/crossed-$$bench.log 2>&1 || status=1; \
 	  grep -E '^row|^Not' build/crossed-$$bench.log; \
 	done; exit $$status
+
+# model parameters at the three corners into reuref/model_parameters.csv (about 2 minutes)
+.PHONY: model-parameters yield
+MODEL_RUN := build/m-params
+MODEL_SIM := signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out $(MODEL_RUN)
+
+model-parameters:
+	$(MODEL_SIM)
+	python3 -m reuref.model parameters $(MODEL_RUN) reuref/model_parameters.csv --command "$(MODEL_SIM)"
+
+# after-trim error of mismatch draws at every corner, from the model; results in doc/yield.rst
+yield:
+	python3 -m reuref.model yield
+	python3 -m reuref.model delay
 
 clean:
 	rm -rf build .pytest_cache

@@ -17,16 +17,14 @@ STEP = 50e-9
 
 
 def main():
+    run = trim.environment()
+    supply, temperature = run.supply, run.temperature
+
     # code chosen by the trim-search logic in a first power-up at 27 C and 1.8 V
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
-    if not header or not netlist:
-        raise trim.MeasureError("SIGNOFF_HEADER or SIGNOFF_NETLIST is not set; run this bench through signoff")
-    code = cosim.choose_code(header, netlist, folder, RAMP, log=folder / "tails.logic.ngspice.log")
+    code = cosim.choose_code(run.header, run.netlist, run.folder, RAMP, log=run.folder / "tails.logic.ngspice.log")
 
     # the rule's code from operating points, for comparison
     fixture = trim.Fixture.from_environment("tails", ramp=RAMP)
-    supply, temperature = fixture.supply, fixture.temperature
     fixture.set(supply=1.8, temperature=27.0, hold=0.85)
     rule_code = trim.choose_code(fixture.total)
 

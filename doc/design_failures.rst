@@ -108,3 +108,8 @@ Planted layout fault that broke the layout script
 -------------------------------------------------
 
 The first planted fault for reuref_mirror was a typo in one row of the unit pattern that put the pair of units meant for s2 on s1's strap. The script then found a row with no unit of s2, failed on an empty list while routing that branch's track, and the fault's build stopped, which signoff rightly counts as no catch. The planted fault is now an off-by-one in the placement of each row's left half, which the script draws and LVS refuses.
+
+Trim-search transient of four minutes
+-------------------------------------
+
+The first tails bench with the trim-search logic in ngspice (d_cosim with Icarus) ran the 10 MHz clock with 1 ns edges from t = 0, and its first transient took 4 minutes at tt against 16 s for the whole bench before. Every clock edge cuts the time step, so the run cost about 22 points a clock period. The clock now starts 4 us before start, once the supply has settled, with 5 ns edges, and the first transient takes about 50 s (tt). A compiled search also runs only once in an ngspice process (a second transient reports "This VVP simulation has already run"), so the power-up at the corner is a second circuit in which sources hold the code that the logic chose.

@@ -22,7 +22,7 @@ START = CLOCK_FROM + 40.5 * CLOCK
 START_WIDTH = 1e-6
 SYNC_CYCLES = 3
 SETTLE_CYCLES = 64
-SEARCH = (SYNC_CYCLES + trim.BITS * SETTLE_CYCLES + 8) * CLOCK
+SEARCH = (SYNC_CYCLES + trim.BITS * (SETTLE_CYCLES + SYNC_CYCLES) + 8) * CLOCK
 STOP = START + SEARCH + 4e-6
 STEP = 50e-9
 EDGE = 5e-9
@@ -97,9 +97,9 @@ def compile_search(folder):
     return output
 
 
-def deck(header, netlist, vvp, ramp, hold=0.85, top=trim.TOP):
+def deck(header, netlist, vvp, ramp, hold=0.85, top=None):
     return DECK.format(
-        header=header, netlist=netlist, top=top, vvp=vvp, supply="1.8", ramp=ramp, hold=hold,
+        header=header, netlist=netlist, top=top or trim.TOP, vvp=vvp, supply="1.8", ramp=ramp, hold=hold,
         clock_from=CLOCK_FROM, edge=EDGE, width=CLOCK / 2 - EDGE, period=CLOCK,
         reset_low=RESET_LOW, reset_low_end=RESET_LOW + EDGE, reset_high=RESET_HIGH, reset_high_end=RESET_HIGH + EDGE,
         start=START, start_end=START + EDGE, stop_start=START + START_WIDTH, stop_start_end=START + START_WIDTH + EDGE,
@@ -134,14 +134,14 @@ def search_result(time, bits, done):
     if np.interp(START - 1e-6, time, done) > 0.9:
         raise trim.MeasureError("done is high before start")
     if time[-1] < STOP * (1 - 1e-9) or done[-1] < 0.9:
-        raise trim.MeasureError(f"done is not high at the end of the run ({time[-1]:g} s)")
+        raise trim.MeasureError(f"done is not high at the end of the run ({time[-1]:g} s, code {code_at(time, bits, time[-1])})")
     rise = time[np.argmax(done > 0.9)]
     if not START + trim.BITS * SETTLE_CYCLES * CLOCK < rise < START + SEARCH:
         raise trim.MeasureError(f"done rose at {rise:g} s, outside the search from {START:g} s")
     return code_at(time, bits, time[-1])
 
 
-def choose_code(header, netlist, folder, ramp, log=None, top=trim.TOP):
+def choose_code(header, netlist, folder, ramp, log=None, top=None):
     """One transient at 27 C and 1.8 V in which the logic searches the code; returns the code it ends on."""
     vvp = compile_search(folder)
     session = Session(log)

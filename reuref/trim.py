@@ -165,6 +165,27 @@ vhold3 hold3 0 dc {hold}
 HOLDS = [f"vhold{branch}" for branch in range(BRANCHES)]
 
 
+class Run:
+    def __init__(self, header, netlist, folder, supply, temperature):
+        self.header, self.netlist, self.folder = header, netlist, folder
+        self.supply, self.temperature = supply, temperature
+
+
+def environment():
+    """The files, folder, supply and temperature of a signoff command bench's run."""
+    try:
+        header, netlist, folder = (Path(os.environ[key]) for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+        supply, temperature = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+    except KeyError as error:
+        raise MeasureError(f"{error.args[0]} is not set; run this bench through signoff") from None
+    except ValueError as error:
+        raise MeasureError(f"SIGNOFF_VDD or SIGNOFF_TEMP is not a number: {error}") from None
+    for path in (header, netlist, TOP):
+        if not path.is_file():
+            raise MeasureError(f"{path} is missing")
+    return Run(header, netlist, folder, supply, temperature)
+
+
 class Fixture:
     """The top cell in one ngspice session. Sources change by alter, so a mismatch sample stays one die."""
 
@@ -182,17 +203,8 @@ class Fixture:
     @classmethod
     def from_environment(cls, name, ramp=None):
         """The fixture of a signoff command bench, at the run's supply and temperature, working in its folder."""
-        try:
-            header, netlist, folder = (Path(os.environ[key]) for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
-            supply, temperature = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
-        except KeyError as error:
-            raise MeasureError(f"{error.args[0]} is not set; run this bench through signoff") from None
-        except ValueError as error:
-            raise MeasureError(f"SIGNOFF_VDD or SIGNOFF_TEMP is not a number: {error}") from None
-        for path in (header, netlist, TOP):
-            if not path.is_file():
-                raise MeasureError(f"{path} is missing")
-        return cls(header, netlist, TOP, supply, temperature, ramp, log=folder / f"{name}.ngspice.log")
+        run = environment()
+        return cls(run.header, run.netlist, TOP, run.supply, run.temperature, ramp, log=run.folder / f"{name}.ngspice.log")
 
     def close(self):
         self.session.close()
