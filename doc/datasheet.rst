@@ -173,10 +173,36 @@ Each picture names at its foot the run that made it and the blocks that were ext
 
    Output noise of the highest of the four tails at code 8 (noise bench, .noise), with the integral from 1 kHz to 100 MHz as a share of the tail in the legend.
 
+Trim search
+-----------
+
+The code can be searched by reuref_trim_search (rtl/reuref_trim_search.sv), a 4-bit successive-approximation register clocked by the tester at 10 MHz. The tester compares the sum of the four tails with 202.15 uA and drives above. A rising start sets code 8 as the first trial, and each trial bit is kept unless above is high once the tails have had 64 clocks to settle. After the LSB, done is asserted and trim holds the code. start and above pass through two-stage synchronisers, so one bit takes 66 clocks and a search about 26.7 us.
+
+============ ========= ===================================================================
+Port         Direction Function
+============ ========= ===================================================================
+clk          input     test clock, 10 MHz
+rst_n        input     asynchronous reset, active low, puts trim at 8 and done low
+start        input     a rising edge starts a search, also when it is held through reset
+above        input     high when the summed tails exceed 202.15 uA
+trim[3:0]    output    code to TRIM3..TRIM0
+done         output    high from the end of a search until the next start
+============ ========= ===================================================================
+
+In the tails bench of the sign-off run the logic runs in ngspice (Icarus through d_cosim) on the whole circuit at 27 C and 1.8 V, and the code it ends on is held for the power-up at the corner. The project row logic_code holds that code equal to the code that the rule gives by operating points, at every corner. The logic bench runs the search in Icarus on every die of a table that the model writes (302 dies over the three corners and the mismatch draws) with tails that settle just under 64 clocks, and the reset test counts unknown outputs. The stock OpenROAD flow (sky130hd, slow and fast Liberty corners, 5% derate) routes it with no violation.
+
 Delay error of the vector modulator
 -----------------------------------
 
-The delay error that the tail errors cause in the vector modulator is computed by the model of reuref, not by these transistor runs, and its figures are given in doc/model.rst.
+The four tails set the gains of the modulator's I and Q multipliers (IOUT0 and IOUT1 for I, IOUT2 and IOUT3 for Q), and a gain error turns the output vector and moves its zero crossings. The model converts the tails of each die into that delay error through equation (1) of "A Si/SiGe HBT Timing Generator IC for High-Bandwidth Impulse Radio Applications" (section Circuit Design), with a 2 GHz clock, the third and fifth harmonics at -40 dB and 256 programmed phases. A change common to all four tails moves no crossing, so only the differences between the tails count. The figures below are from the model (``python3 -m reuref.model delay``, parameters of run build/m-params, 1,000 dies a corner), not from transistor runs. doc/model.rst gives the method.
+
+==================================== ===================== =======================================
+Figure                               Model, every corner   Whole timing generator in the paper
+==================================== ===================== =======================================
+Delay drift from 27 C, -20 to 85 C   0.018 ps              20 ps, 0 to 60 C
+Spread between dies at 27 C          0.30 ps               50 ps between five devices
+Jitter from the tails' own noise     0.035 to 0.040 ps     under 10 ps
+==================================== ===================== =======================================
 
 Layout
 ------

@@ -113,3 +113,13 @@ Trim-search transient of four minutes
 -------------------------------------
 
 The first tails bench with the trim-search logic in ngspice (d_cosim with Icarus) ran the 10 MHz clock with 1 ns edges from t = 0, and its first transient took 4 minutes at tt against 16 s for the whole bench before. Every clock edge cuts the time step, so the run cost about 22 points a clock period. The clock now starts 4 us before start, once the supply has settled, with 5 ns edges, and the first transient takes about 50 s (tt). A compiled search also runs only once in an ngspice process (a second transient reports "This VVP simulation has already run"), so the power-up at the corner is a second circuit in which sources hold the code that the logic chose.
+
+Settling wait shortened by the synchroniser
+-------------------------------------------
+
+The first trim search loaded its wait counter for 64 clocks and decided each bit from the second stage of the synchroniser on above, so above was taken as it stood 62 clocks after trim moved. With tails that settle in 63 clocks the logic bench saw the previous code's comparison and missed 282 of 604 searches on the model's 302-die table (Icarus). The wait now covers the two synchroniser stages as well (66 clocks a bit), so above enters the synchroniser 64 clocks after trim moves, and every search ends on the rule's code. The first cut of that shorter wait is kept as the planted logic fault.
+
+Shares of the sum measured apart read high
+------------------------------------------
+
+The first model bench took a and b from two reuref_sum instances, each with the other share's copies switched off, and the model read 0.10 to 0.17% above the transistors at all three corners. Each instance then runs its cascode at half the current, which gives its copies more drain voltage, and the two shares added up to 0.14% more than one whole sum (tt, code 7). A third, whole reuref_sum now runs beside them, and a and b are scaled by the whole sum over their total at each temperature. The model agrees within -0.029 to +0.011% (run build/m-params).

@@ -43,16 +43,7 @@ DECK = """\
 vsupply vdd 0 dc {supply} pwl(0 0 {ramp:g} {supply})
 xdut vdd 0 iout0 iout1 iout2 iout3 trim0 trim1 trim2 trim3 reuref
 
-* tails through 50 ohm into held nodes
-rtail0 iout0 hold0 50
-rtail1 iout1 hold1 50
-rtail2 iout2 hold2 50
-rtail3 iout3 hold3 50
-vhold0 hold0 0 dc {hold}
-vhold1 hold1 0 dc {hold}
-vhold2 hold2 0 dc {hold}
-vhold3 hold3 0 dc {hold}
-
+{loads}
 * tester: clock, reset, start, and the comparison of the summed tails
 * The clock starts shortly before start, because its edges cost most of the run's time.
 vclock clock 0 pulse(0 1.8 {clock_from:g} {edge:g} {edge:g} {width:g} {period:g})
@@ -99,7 +90,7 @@ def compile_search(folder):
 
 def deck(header, netlist, vvp, ramp, hold=0.85, top=None):
     return DECK.format(
-        header=header, netlist=netlist, top=top or trim.TOP, vvp=vvp, supply="1.8", ramp=ramp, hold=hold,
+        header=header, netlist=netlist, top=top or trim.TOP, vvp=vvp, supply="1.8", ramp=ramp, loads=trim.LOADS.format(hold=hold),
         clock_from=CLOCK_FROM, edge=EDGE, width=CLOCK / 2 - EDGE, period=CLOCK,
         reset_low=RESET_LOW, reset_low_end=RESET_LOW + EDGE, reset_high=RESET_HIGH, reset_high_end=RESET_HIGH + EDGE,
         start=START, start_end=START + EDGE, stop_start=START + START_WIDTH, stop_start_end=START + START_WIDTH + EDGE,

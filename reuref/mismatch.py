@@ -8,19 +8,15 @@ from pathlib import Path
 
 import numpy as np
 
+from reuref import checks
+
 
 class MismatchError(ValueError):
     pass
 
 
 def _finite(values, what):
-    try:
-        array = np.asarray(values, dtype=float)
-    except (TypeError, ValueError) as error:
-        raise MismatchError(f"{what} are not numbers: {error}") from None
-    if array.size == 0 or not np.all(np.isfinite(array)):
-        raise MismatchError(f"{what} are empty or hold NaN or infinity")
-    return array
+    return checks.finite(values, what, MismatchError)
 
 
 # Sensitivity of the mean tail

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from reuref import mismatch, trim
+from reuref import checks, mismatch, trim
 
 ROOT = Path(__file__).resolve().parents[1]
 PARAMETERS = ROOT / "reuref/model_parameters.csv"
@@ -34,13 +34,7 @@ class ModelError(ValueError):
 
 
 def _finite(values, what):
-    try:
-        array = np.asarray(values, dtype=float)
-    except (TypeError, ValueError) as error:
-        raise ModelError(f"{what} are not numbers: {error}") from None
-    if array.size == 0 or not np.all(np.isfinite(array)):
-        raise ModelError(f"{what} are empty or hold NaN or infinity")
-    return array
+    return checks.finite(values, what, ModelError)
 
 
 # Equations

@@ -150,6 +150,11 @@ rtrim1 drive1 trim1 1k
 rtrim2 drive2 trim2 1k
 rtrim3 drive3 trim3 1k
 
+{loads}
+.end
+"""
+
+LOADS = """\
 * tails through 50 ohm into held nodes
 rtail0 iout0 hold0 50
 rtail1 iout1 hold1 50
@@ -159,7 +164,6 @@ vhold0 hold0 0 dc {hold}
 vhold1 hold1 0 dc {hold}
 vhold2 hold2 0 dc {hold}
 vhold3 hold3 0 dc {hold}
-.end
 """
 
 HOLDS = [f"vhold{branch}" for branch in range(BRANCHES)]
@@ -196,7 +200,8 @@ class Fixture:
         self.hold = 0.85
         self.ramp_to = supply
         ramp_text = f"pwl(0 0 {ramp:g} {supply:g})" if ramp else ""
-        deck = FIXTURE.format(header=header, netlist=netlist, top=top, supply=f"{supply:g}", ramp=ramp_text, hold=self.hold)
+        deck = FIXTURE.format(header=header, netlist=netlist, top=top, supply=f"{supply:g}", ramp=ramp_text,
+                              loads=LOADS.format(hold=self.hold))
         self.session = Session(log)
         self.session.load(deck)
 

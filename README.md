@@ -58,11 +58,30 @@ reuref_ptat and reuref_mirror are drawn in common centroid by layout/reuref_layo
 
 ## Trim
 
-The code follows conductance, so each step adds about 2.15% of I_mid, the mean of codes 7 and 8, and the end codes reach a little over 16% below and above it. A series resistor of about 3% on each DAC makes the conductance grow slightly slower than the code, which cancels the small convexity of the core, so the step is flat within 0.02 points from code 0 to 15. The code is chosen once per die at 27 C and 1.8 V with the tails held at 0.85 V, by successive approximation, MSB first: a trial bit is kept when the sum of the four tails is not above 4 x (50 uA + half a nominal step), the nominal step being 2.15% of 50 uA. The trim bench uses this rule, and the trim-search logic must compare the same sum against the same threshold, because a search on one tail would leave the other three off by their pair difference. The code is then held over supply, temperature and output voltage.
+The code follows conductance, so each step adds about 2.15% of I_mid, the mean of codes 7 and 8, and the end codes reach a little over 16% below and above it. A series resistor of about 3% on each DAC makes the conductance grow slightly slower than the code, which cancels the small convexity of the core, so the step is flat within 0.02 points from code 0 to 15. The code is chosen once per die at 27 C and 1.8 V with the tails held at 0.85 V, by successive approximation, MSB first: a trial bit is kept when the sum of the four tails is not above 4 x (50 uA + half a nominal step), the nominal step being 2.15% of 50 uA. The trim bench uses this rule, and the trim-search logic compares the same sum against the same threshold, because a search on one tail would leave the other three off by their pair difference. The code is then held over supply, temperature and output voltage.
+
+## Trim-search logic
+
+rtl/reuref_trim_search.sv is the search in logic, a 4-bit successive-approximation register for the tester. The tester compares the summed tails with 202.15 uA and drives above. A rising start sets code 8 as the first trial, and each trial bit is kept unless above is high once the tails have had 64 clocks to settle after trim moved. start and above pass two-stage synchronisers, so a bit takes 66 clocks and a search about 26.7 us at 10 MHz.
+
+| Port | Direction | Meaning |
+|---|---|---|
+| clk | input | test clock, 10 MHz |
+| rst_n | input | asynchronous reset, active low: trim to 8, done low |
+| start | input | a rising edge starts a search (a start held through reset counts once reset is released) |
+| above | input | summed tails above 202.15 uA |
+| trim[3:0] | output | the code, to TRIM3..TRIM0 |
+| done | output | high from the end of a search until the next start |
+
+The tails bench runs the logic in ngspice through d_cosim (Icarus) on the whole circuit: a first transient at 27 C and 1.8 V powers up, resets and searches, and the code it ends on is held in the second, the power-up at the corner that the rows function_typical and function judge. The bench also prints the rule's code by operating points, and the project row logic_code holds the two equal. The logic bench (benches/logic.py) runs the search in Icarus on every die of a table that the model writes (302 dies over the corners and the mismatch draws), with tails that settle 40 clocks and just under 64 clocks after trim moves, and a reset test that counts X and Z on trim and done at every clock edge through power-up reset, start during reset, reset in mid-search and reset after done. flow/run.sh runs the stock OpenROAD flow (sky130hd, CORNERS slow and fast, 5% derate, 0.1 ns hold margin) on it, and benches/flow.py reads the route violations and the slack of each corner from the routed design.
+
+## Model
+
+reuref/model.py writes each tail as I_tail = G (a I_P + b I_C), I_P = n V_T ln(8) / R1(T), I_C = V_EB(T) / R2(T), with every parameter measured by the model bench from block runs at the same corner (doc/model.rst). It gives each tail against temperature, supply, mismatch and noise, and turns tail errors into the delay error of the vector modulator through equation (1) of "A Si/SiGe HBT Timing Generator IC for High-Bandwidth Impulse Radio Applications" (section Circuit Design). From the model (parameters of run build/m-params, 1,000 dies a corner), the tails add 0.018 ps of delay drift from 27 C over -20 to 85 C and 0.30 ps of spread between dies, against the 20 ps over 0 to 60 C and the 50 ps between devices that the paper measured for the whole timing generator. The after-trim yield of 1,000 dies a corner and of a 3-sigma die at each resistor corner is in doc/yield.rst (no die fails, worst -2.19% at ff_hot).
 
 ## Results
 
-Figures are from `signoff run signoff/reuref.toml` (its spec/table.md), as run by .ci/run on a clean clone, with reuref_ptat and reuref_mirror extracted from their layout and the other five blocks as schematics. signoff labels such a mixed run "on the schematic". The corners are tt (27 C, 1.8 V), ss_cold (ss, -20 C, 1.62 V, high resistance and capacitance) and ff_hot (ff, 85 C, 1.98 V, low resistance and capacitance), and the mismatch rows use 30 fixed-seed samples at tt.
+Figures are from `signoff run signoff/reuref.toml` on commit 5df19e9 (its spec/table.md, the run that made the datasheet's table and curves), with reuref_ptat and reuref_mirror extracted from their layout and the other five blocks as schematics. signoff labels such a mixed run "on the schematic". The corners are tt (27 C, 1.8 V), ss_cold (ss, -20 C, 1.62 V, high resistance and capacitance) and ff_hot (ff, 85 C, 1.98 V, low resistance and capacitance), and the mismatch rows use 30 fixed-seed samples at tt.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -84,7 +103,13 @@ Figures are from `signoff run signoff/reuref.toml` (its spec/table.md), as run b
 | noise_stretch (stretch) | 0.1% | 0.114% | ff_hot | missed, gates nothing |
 | startup_release (project) | 0.1% of I_P | 3.5e-5% | ff_hot, code 0 | met |
 | trim_reach (project) | at least 5.5% | 2.18% | ff_hot, 1.62 V | out of reach, open |
-| model_agreement, logic_*, flow_* | | | | not built yet |
+| model_agreement, model against transistors | +-1.5% | -0.029% | ff_hot | met |
+| logic_bench, failed searches | 0 | 0 of 604 | tt (Icarus) | met |
+| logic_reset, unknown outputs | 0 | 0 | tt (Icarus) | met |
+| flow_violations | 0 | 0 | stock flow | met |
+| flow_setup_slack | at least 0 ns | 77.5 ns | slow corner | met |
+| flow_hold_slack | at least 0 ns | 0.104 ns | fast corner | met |
+| logic_code (project), logic's code less the rule's | 0 | 0 | every corner | met |
 
 On the 1 us ramp the tails overshoot their final value by 25 to 46% for about 2 us after power-up (46% at ss_cold, code 15), and on the 100 us ramp by 4 to 14%, from the start-up bench's overshoot_pct in the same run. No row limits it.
 
@@ -92,30 +117,33 @@ trim_reach asks the end codes to reach three sigma of the untrimmed mismatch pas
 
 ## Use
 
-The main job powers up the whole circuit at the typical corner, chooses the code and prints the four tails:
+The main job powers up the whole circuit at the typical corner, lets the trim-search logic choose the code and prints the four tails:
 
     make tails
 
-The tests of the project's own measurements (trim search, span and step, box drift, worst pair, ripple, settling, overshoot, phase margin, noise integration, the mirror's gain, the core's line regulation, the mismatch contributors, the ngspice session):
+The tests of the project's own measurements and tools (trim rule, span and step, box drift, worst pair, ripple, settling, overshoot, phase margin, noise integration, the mirror's gain, the core's line regulation, the mismatch contributors, the ngspice session, the model's equations and delay error, the trim table, the readers of Icarus and flow output, the d_cosim run and the datasheet script):
 
     make test
 
-`make sim BENCH=loop CORNER=ss_cold` runs one bench at one corner, and `make signoff` runs the whole sign-off. `make gds` draws the two layouts into build/gds, which the sign-off needs, and `make layout-png` redraws their pictures in doc/img.
+`make sim BENCH=loop CORNER=ss_cold` runs one bench at one corner, and `make signoff` runs the whole sign-off. `make logic` runs the trim-search bench and reset test in Icarus, and `make flow` the stock OpenROAD flow (about 2 minutes). `make datasheet` redraws the datasheet's curves and table from the last sign-off run in build/signoff/reuref. `make gds` draws the two layouts into build/gds, which the sign-off needs, and `make layout-png` redraws their pictures in doc/img.
 
-Two longer runs are kept out of CI, and their results are recorded in doc/: `make contributors` measures the mismatch contributors of the untrimmed tail (doc/mismatch.rst and doc/mismatch_contributors.csv, about 2 minutes), and `make crossed` runs the benches at eight crossed corners (doc/crossed_corners.rst, about 9 minutes on 8 cores).
+Two longer runs are kept out of CI, and their results are recorded in doc/: `make contributors` measures the mismatch contributors of the untrimmed tail (doc/mismatch.rst and doc/mismatch_contributors.csv, about 2 minutes), and `make crossed` runs the benches at eight crossed corners (doc/crossed_corners.rst, about 9 minutes on 8 cores). `make model-parameters` runs the model bench at the three corners and writes reuref/model_parameters.csv (about 2 minutes), and `make yield` uses it for the after-trim error of 1,000 dies a corner and the delay error (doc/yield.rst and doc/model.rst, under a minute). `python3 -m reuref.model table PATH` writes the trim table that the logic bench reads.
 
 ## Tools
 
-The project needs ngspice 45 with libngspice, Python 3 with numpy, pytest and KLayout's klayout module, GNU make, the SKY130 kit under $PDK_ROOT, Magic and Netgen (which signoff runs on the drawn cells), and `signoff`, the machine's sign-off command, which runs the benches at every corner and judges each figure against the specification's limits in signoff/reuref.limits.toml. Only a run whose last line is SIGNOFF PASS is signed off. While items stand in signoff/pending, the last line is SIGNOFF OPEN.
+The project needs ngspice 45 with libngspice and its d_cosim code model for Icarus, Python 3 with numpy, matplotlib, pytest and KLayout's klayout module, GNU make, Icarus Verilog (iverilog and vvp, for the logic's benches and for d_cosim), OpenROAD-flow-scripts in $FLOW_HOME with OpenROAD and Yosys, the SKY130 kit under $PDK_ROOT, Magic and Netgen (which signoff runs on the drawn cells), and `signoff`, the machine's sign-off command, which runs the benches at every corner and judges each figure against the specification's limits in signoff/reuref.limits.toml. Only a run whose last line is SIGNOFF PASS is signed off. While items stand in signoff/pending, the last line is SIGNOFF OPEN.
 
 ## Run times
 
-Measured in two runs of .ci/run on 8 cores: 6.6 and 7.4 minutes of wall time and 45 to 50 CPU-minutes, almost all of it the sign-off of signoff/reuref.toml (360 to 405 s for its rows, and 15 s for the planted fault). The two drawn cells take under 20 s each.
+The sign-off of signoff/reuref.toml on commit 5df19e9 took 9.9 minutes of wall time and 53 CPU-minutes on 8 cores (434 s for its rows and 159 s for the three planted faults). The two drawn cells take under 20 s each. The seconds below are read from the run folders' file times in that run.
 
 | Bench | Runs | Seconds a run |
 |---|---|---|
 | trim | 99 (9 corner runs, 90 mismatch runs) | about 25 |
-| tails | 3 | 16 |
+| tails (two transients, the first with the logic) | 3 | about 55 |
+| model | 3 | 35 to 46 |
+| logic | 1 | 2 |
+| flow | 1 | about 100 |
 | psrr | 3 | 70 |
 | startup | 6 | 12 |
 | loop | 24 | 3 |
@@ -133,3 +161,6 @@ ngspice runs the kit's models in its HSPICE mode, as signoff does, and in that m
 - doc/mismatch.rst: the mismatch contributors of the untrimmed tail.
 - doc/crossed_corners.rst: the benches at the crossings of process, supply, temperature and passives.
 - doc/records/: the three recorded attempts at trim_reach.
+- doc/datasheet.rst: the datasheet, with its generated table (doc/datasheet_table.rst) and curves (doc/img/datasheet_*.png), both written by doc/datasheet.py.
+- doc/model.rst: the model, where its parameters come from, its agreement with the transistors, and the delay error.
+- doc/yield.rst: the after-trim error of 1,000 dies a corner, from the model.
