@@ -1,0 +1,21 @@
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Each tail within 5% of 50 uA after power-up, whole circuit at typical | at least -5, at most 5 | 0.4 | % | tt | 0.4 | 0.4 | met on the schematic |
+| Each tail within 5% of 50 uA after power-up, whole circuit | at least -5, at most 5 | 1.1 | % | ff_hot | -0.9 | 1.1 | met on the schematic |
+| Every branch within 5% of 50 uA after trim | at least -5, at most 5 | -1.2 | % | ss_cold vdd=1.62 | -1.2 | 1.3 | met on the schematic |
+| Every branch within 5% of 50 uA after trim, mismatch run | at least -5, at most 5 | -1.6 | % | tt vdd=1.62 sample 1 | -1.6 | 1.4 | met on the schematic |
+| Worst difference between any two branches, mismatch run | at most 1.5 | 0.5 | % | tt sample 2 | 0.3 | 0.5 | met on the schematic |
+| Box-method drift of each branch, -20 to 85 C | at most 250 | 40 | ppm/C | ss_cold vdd=1.62 | 30 | 40 | met on the schematic |
+| Box-method drift of each branch, -20 to 85 C (stretch) | at most 100 | 37 | ppm/C | ff_hot vdd=1.98 | 37 | 37 | met on the schematic (stretch) |
+| Trim reach below and above the mid-scale current | at least 16 | 16.09 | % | ss_cold vdd=1.62 | 16.09 | 16.12 | met on the schematic |
+| Current step between adjacent trim codes | at least 0, at most 2.2 | 2.16 | % | ff_hot vdd=1.98 | 2.13 | 2.16 | met on the schematic |
+| Current step between adjacent trim codes, mismatch run | at least 0, at most 2.2 | 2.172 | % | tt vdd=1.8 sample 1 | 2.172 | 2.172 | met on the schematic |
+| Branch current error at mid-scale code before trim (reported) | no limit | 18 | % | ff_hot vdd=1.98 | -10.6 | 18 | measured on the schematic (stretch) |
+| Branch current error at mid-scale code before trim, mismatch run (reported) | no limit | 3.7 | % | tt vdd=1.8 sample 1 | 3.7 | 3.7 | measured on the schematic (stretch) |
+| Branch current ripple for 100 mV of supply ripple, 1 kHz to 500 MHz | at most 1 | 0.33 | % | ss_cold | 0.31 | 0.33 | met on the schematic |
+| Branch current error 50 us after the supply reaches 1.62 V, ramps of 1 us and 100 us | at least -1, at most 1 | 0.19 | % | tt code=15 | -0.16 | 0.19 | met on the schematic |
+| Error amplifier loop phase margin | at least 50 | 71.7 | deg | ff_hot code=0 temp=85 vdd=1.62 | 71.7 | 80 | met on the schematic |
+| Supply current, outputs included | at most 520 | 405 | uA | tt code=15 | 380 | 405 | met on the schematic |
+| Integrated branch current noise, 1 kHz to 100 MHz (stretch) | at most 0.1 | 0.114 | % | ff_hot | 0.08 | 0.114 | missed on the schematic (stretch) |
+| Start-up current left on after release, as a share of I_P | at most 0.1 | 3.5e-05 | % | ff_hot code=15 | 1e-06 | 3.5e-05 | met on the schematic |
+| Reach of codes 0 and 15 past 50 uA at 27 C, against three sigma of the untrimmed mismatch spread of the first netlists (1.82%, tt mismatch run) | at least 5.5 | 2.18 | % | ff_hot vdd=1.62 | 2.18 | 2.18 | missed on the schematic |
