@@ -123,3 +123,8 @@ Shares of the sum measured apart read high
 ------------------------------------------
 
 The first model bench took a and b from two reuref_sum instances, each with the other share's copies switched off, and the model read 0.10 to 0.17% above the transistors at all three corners. Each instance then runs its cascode at half the current, which gives its copies more drain voltage, and the two shares added up to 0.14% more than one whole sum (tt, code 7). A third, whole reuref_sum now runs beside them, and a and b are scaled by the whole sum over their total at each temperature. The model agrees within -0.029 to +0.011% (run build/m-params).
+
+Logic's last output lost inside the test process
+------------------------------------------------
+
+The tails bench's test on the stand-in circuit ran the bench inside pytest's own process, and there d_cosim lost the search's last output event (done rising) in about 3% of runs (2 of 64 with eight runs at once, and 1 in 6 whole suites in a clean clone under CI). The search had ended on the right code, so only done was missing, and the bench failed as it should. The same bench on the same stand-in in a plain Python process kept every event in 128 runs, eight at a time, as did every sign-off run of the tails bench. With pytest's fault handler turned off no run failed in 32, which points at the signal handling around the Icarus shim's thread, but the cause was not proven. The test now runs the bench in a process of its own, as signoff does.

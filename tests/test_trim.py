@@ -1,4 +1,7 @@
+import os
 import runpy
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -299,8 +302,28 @@ def test_trim_bench(monkeypatch, capsys, tmp_path):
     assert figures["drift_ppm"] == pytest.approx([1000 / 1.0055] * 4, rel=1e-3)
 
 
-def test_tails_bench(monkeypatch, capsys, tmp_path):
-    figures = run_bench("tails", monkeypatch, capsys, tmp_path)
+TAILS = """
+import runpy, sys
+from pathlib import Path
+sys.path.insert(0, {root!r})
+from reuref import trim
+trim.TOP = Path({top!r})
+runpy.run_path({bench!r}, run_name="__main__")
+"""
+
+
+def test_tails_bench(tmp_path):
+    # The bench runs d_cosim, so it gets a plain process of its own, as in sign-off. Inside
+    # pytest's process d_cosim lost the logic's last output event (done) in about 3% of runs.
+    script = TAILS.format(root=str(ROOT), top=str(CASES / "trim_top.spice"), bench=str(ROOT / "benches/tails.py"))
+    environment = os.environ | {"SIGNOFF_HEADER": str(CASES / "trim_header.spice"), "SIGNOFF_NETLIST": str(CASES / "trim_leaves.spice"),
+                                "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.62", "SIGNOFF_TEMP": "40"}
+    result = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True, env=environment)
+    assert result.returncode == 0, result.stderr
+    figures = {}
+    for line in result.stdout.splitlines():
+        key, value = line.split(" = ")
+        figures.setdefault(key, []).append(float(value))
     assert figures["code"] == [9]
     assert figures["tail_error_pct"] == pytest.approx(trim.branch_error_pct(stand_in(9, 1.62, 40)), rel=1e-5)
     assert figures["tail_settle_pct"] == pytest.approx([0] * 4, abs=1e-6)
