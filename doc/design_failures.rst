@@ -128,3 +128,8 @@ Logic's last output lost inside the test process
 ------------------------------------------------
 
 The tails bench's test on the stand-in circuit ran the bench inside pytest's own process, and there d_cosim lost the search's last output event (done rising) in about 3% of runs (2 of 64 with eight runs at once, and 1 in 6 whole suites in a clean clone under CI). The search had ended on the right code, so only done was missing, and the bench failed as it should. The same bench on the same stand-in in a plain Python process kept every event in 128 runs, eight at a time, as did every sign-off run of the tails bench. With pytest's fault handler turned off no run failed in 32, which points at the signal handling around the Icarus shim's thread, but the cause was not proven. The test now runs the bench in a process of its own, as signoff does.
+
+Trim search that hung on a path with capitals
+---------------------------------------------
+
+The first CI run on a clean clone in /tmp/tmp.CNrgmQaYqg hung in all three tails runs at the start of the logic's transient. ngspice lowercases the deck, the d_cosim model's sim_args included, so the .vvp was sought at /tmp/tmp.cnrgmqayqg/..., which does not exist. Icarus' shim then stops with both of its threads waiting, where it should report the missing file, and the run never ends. The runs in the project's own folder had passed only because its path holds no capitals. ngspice now works in the run folder during that transient and gets the bare file name, trim_search.vvp, and the bench refuses a name with capitals before it loads the deck. The d_cosim test runs in a folder named with capitals.

@@ -1,5 +1,6 @@
 """The trim-search logic acting on the whole circuit: Icarus inside ngspice through d_cosim."""
 
+import os
 import re
 import shutil
 import subprocess
@@ -134,10 +135,20 @@ def search_result(time, bits, done):
 
 def choose_code(header, netlist, folder, ramp, log=None, top=None):
     """One transient at 27 C and 1.8 V in which the logic searches the code; returns the code it ends on."""
+    folder = Path(folder).resolve()
+    header, netlist = Path(header).resolve(), Path(netlist).resolve()
+    log = Path(log).resolve() if log else None
     vvp = compile_search(folder)
+
+    # ngspice lowercases the deck, sim_args too, and a .vvp it can't open hangs the run
+    # instead of failing it. So ngspice works in the run folder and gets the bare name.
+    if vvp.name != vvp.name.lower():
+        raise trim.MeasureError(f"{vvp.name} would reach ngspice in lower case")
+    here = os.getcwd()
+    os.chdir(folder)
     session = Session(log)
     try:
-        session.load(deck(header, netlist, vvp, ramp, top=top))
+        session.load(deck(header, netlist, vvp.name, ramp, top=top))
         session.command("option temp=27")
         session.analysis(f"tran {STEP:g} {STOP:g} 0 {STEP:g}")
         failures = cosim_failures(session.output)
@@ -150,3 +161,4 @@ def choose_code(header, netlist, folder, ramp, log=None, top=None):
         return search_result(time, bits, session.vector("done"))
     finally:
         session.close()
+        os.chdir(here)

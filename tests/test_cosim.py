@@ -98,7 +98,10 @@ print(cosim.choose_code(empty, empty, {folder!r}, 10e-6, top={top!r}))
 
 def test_logic_finds_the_rule_code_in_ngspice(tmp_path):
     # d_cosim runs a compiled search once in a process, so it gets a process of its own.
-    script = SEARCH.format(root=str(ROOT), folder=str(tmp_path), top=str(CASES / "cosim_top.spice"))
+    # The folder's capitals are those that ngspice's lower-casing of the deck once lost.
+    folder = tmp_path / "RunFolder"
+    folder.mkdir()
+    script = SEARCH.format(root=str(ROOT), folder=str(folder), top=str(CASES / "cosim_top.spice"))
     result = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     tails = lambda code: 4 * (39.2e-6 + code * 1e-6)
