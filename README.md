@@ -135,7 +135,7 @@ The project needs ngspice 45 with libngspice and its d_cosim code model for Icar
 
 ## Run times
 
-The sign-off of signoff/reuref.toml on commit 5df19e9 took 9.9 minutes of wall time and 53 CPU-minutes on 8 cores (434 s for its rows and 159 s for the three planted faults). The two drawn cells take under 20 s each. The seconds below are read from the run folders' file times in that run.
+A whole .ci/run on a clean clone with HOME unset took 12.3 minutes of wall time on 8 cores, 571 s of it for the rows of signoff/reuref.toml and 130 s for its three planted faults. Its figures equal those of the sign-off on commit 5df19e9 (the same spec/table.md), which took 9.9 minutes and 53 CPU-minutes alone. The two drawn cells take under 20 s each. The seconds below are read from the run folders' file times in that run.
 
 | Bench | Runs | Seconds a run |
 |---|---|---|
