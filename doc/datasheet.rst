@@ -142,9 +142,8 @@ Start-up
 
 A start-up circuit pulls the gate line of the beta multiplier down while the core's NMOS gate sits low, and lets go once the core runs. The start-up bench ramps VDD from 0 V in 1 us and in 100 us, at codes 0 and 15, and checks every tail 50 us after VDD passes 1.62 V against the end of a 1 ms run. The current left on in the start-up circuit after release is checked too.
 
-Note that the tails overshoot their final value at power-up, and no row limits it. In the last sign-off run (``signoff run signoff/reuref.toml``, reuref_ptat and reuref_mirror extracted, the other five blocks schematic) the startup bench gave overshoot_pct of 25 to 46% on the 1 us ramp (46% at ss_cold, code 15) and 4 to 14% on the 100 us ramp. The table above gives the overshoot of the run that made it.
-
-The start-up picture below shows the shape. In its run (the startup bench at tt, ss_cold and ff_hot, codes 0 and 15) the tails on the 1 us ramp start 0.2 to 0.4 us after VDD has reached its final value, ring with one or two spikes, and are within 1% of their final value 2.3 to 4.8 us after the ramp starts. At ss_cold they fall back to about half of their final value between the spikes. On the 100 us ramp the tails start once VDD passes 0.8 to 1.0 V, and overshoot for 6 to 10 us while VDD is still rising through about 0.9 to 1.2 V.
+Note that the tails overshoot their final value at power-up, and no row limits it. In the sign-off run on commit 5df19e9 (``signoff run signoff/reuref.toml``, reuref_ptat and reuref_mirror extracted, the other five blocks schematic), the same run as the table and curves, the startup bench gave overshoot_pct of 25 to 46% on the 1 us ramp (46% at ss_cold, code 15) and 4 to 14% on the 100 us ramp. 
+The start-up picture below shows the shape. In the same run (the startup bench at tt, ss_cold and ff_hot, codes 0 and 15) the tails on the 1 us ramp start 0.2 to 0.4 us after VDD has reached its final value, ring with one or two spikes, and are within 1% of their final value 2.3 to 4.8 us after the ramp starts. At ss_cold they fall back to about half of their final value between the spikes. On the 100 us ramp the tails start once VDD passes 0.8 to 1.0 V, and overshoot for 6 to 10 us while VDD is still rising through about 0.9 to 1.2 V.
 
 A multiplier biased by these tails sees up to about 1.5 times its tail current for a microsecond or so, and less than its tail current just before. Its gain and the drop across its loads follow the tail, so its output common mode moves with them. All four tails come from one mirror and move together (in the runs above, which have no mismatch, the four overshoots agree to four digits), so the I/Q ratio, which sets the delay, moves much less than the amplitude. The mismatch runs do not record the overshoot, so how far the tails part during it is not measured. The modulator should not be relied on until 50 us after VDD passes 1.62 V, the point at which the start-up row holds every tail within 1% of its final value.
 

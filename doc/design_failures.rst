@@ -119,6 +119,11 @@ Settling wait shortened by the synchroniser
 
 The first trim search loaded its wait counter for 64 clocks and decided each bit from the second stage of the synchroniser on above, so above was taken as it stood 62 clocks after trim moved. With tails that settle in 63 clocks the logic bench saw the previous code's comparison and missed 282 of 604 searches on the model's 302-die table (Icarus). The wait now covers the two synchroniser stages as well (66 clocks a bit), so above enters the synchroniser 64 clocks after trim moves, and every search ends on the rule's code. The first cut of that shorter wait is kept as the planted logic fault.
 
+Tester model of the logic bench that went back to an old code
+-------------------------------------------------------------
+
+The first tester model in the Icarus bench scheduled each change of the tails with a delayed assignment (settled <= #(lag) trim). When a search ended a few clocks before the next die's start, an update scheduled under the 63-clock lag landed after the next search's 40-clock one, the model's tails went back to the old code, and five searches on the 19-die test table failed at the 40-clock lag with a correct search. Every change of trim now supersedes any update still pending, so the tails follow only the latest code.
+
 Shares of the sum measured apart read high
 ------------------------------------------
 

@@ -146,9 +146,16 @@ def choose_code(header, netlist, folder, ramp, log=None, top=None):
         raise trim.MeasureError(f"{vvp.name} would reach ngspice in lower case")
     here = os.getcwd()
     os.chdir(folder)
+    try:
+        return _search(header, netlist, vvp.name, ramp, log, top)
+    finally:
+        os.chdir(here)
+
+
+def _search(header, netlist, vvp, ramp, log, top):
     session = Session(log)
     try:
-        session.load(deck(header, netlist, vvp.name, ramp, top=top))
+        session.load(deck(header, netlist, vvp, ramp, top=top))
         session.command("option temp=27")
         session.analysis(f"tran {STEP:g} {STOP:g} 0 {STEP:g}")
         failures = cosim_failures(session.output)
@@ -161,4 +168,3 @@ def choose_code(header, netlist, folder, ramp, log=None, top=None):
         return search_result(time, bits, session.vector("done"))
     finally:
         session.close()
-        os.chdir(here)

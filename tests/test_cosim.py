@@ -78,6 +78,25 @@ def test_cosim_failures_are_found_in_a_log():
     assert cosim.cosim_failures(["Doing analysis at TEMP = 27"]) == []
 
 
+def test_choose_code_leaves_the_working_folder_as_it_was(monkeypatch, tmp_path):
+    # a failure inside the run folder must not leave the bench working there
+    def broken(*_):
+        raise cosim.SpiceError("no circuit")
+
+    monkeypatch.setattr(cosim, "compile_search", lambda folder: Path(folder) / "trim_search.vvp")
+    monkeypatch.setattr(cosim, "_search", broken)
+    here = Path.cwd()
+    with pytest.raises(cosim.SpiceError):
+        cosim.choose_code(tmp_path / "h.spice", tmp_path / "n.spice", tmp_path, 10e-6)
+    assert Path.cwd() == here
+
+
+def test_capitals_in_the_compiled_name_are_refused(monkeypatch, tmp_path):
+    monkeypatch.setattr(cosim, "compile_search", lambda folder: Path(folder) / "Trim_Search.vvp")
+    with pytest.raises(MeasureError, match="lower case"):
+        cosim.choose_code(tmp_path / "h.spice", tmp_path / "n.spice", tmp_path, 10e-6)
+
+
 def test_compile_fails_without_iverilog(monkeypatch, tmp_path):
     monkeypatch.setattr(cosim.shutil, "which", lambda name: None)
     with pytest.raises(MeasureError, match="iverilog"):
