@@ -45,7 +45,6 @@ def main():
     figures += [("untrimmed_error_pct", error) for error in trim.branch_error_pct(at_supply[8])]
 
     # chosen code over temperature, at both ends of the tail range
-    # Every sweep point is solved from scratch in ngspice's HSPICE mode, so 7.5 C steps keep the run short.
     fixture.set(code=code, supply=supply)
     sweeps = []
     for hold in HOLDS:

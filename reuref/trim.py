@@ -139,7 +139,7 @@ vsupply vdd 0 dc {supply} {ramp}
 xdut vdd 0 iout0 iout1 iout2 iout3 trim0 trim1 trim2 trim3 reuref
 
 * trim pins at 0 or vdd through 1k, decoded from the code source
-* One source for the code lets a dc sweep walk the codes, each point starting from the last.
+* One source for the code lets one dc sweep walk the codes.
 vcode code 0 dc 0
 btrim0 drive0 0 v = v(vdd) * (floor((v(code) + 0.5) / 1) - 2 * floor((v(code) + 0.5) / 2))
 btrim1 drive1 0 v = v(vdd) * (floor((v(code) + 0.5) / 2) - 2 * floor((v(code) + 0.5) / 4))
@@ -266,7 +266,8 @@ class Fixture:
 
     def sweep_temperature(self, start=COLD, stop=HOT, step=5.0):
         """Tails against temperature, shaped (points, branches). The session's own temperature is kept."""
-        self.session.analysis(f"dc temp {start:g} {stop:g} {step:g}")
+        with self.session.sweeps_from_last_point():
+            self.session.analysis(f"dc temp {start:g} {stop:g} {step:g}")
         temperatures = self.session.vector("temp-sweep")
         if abs(temperatures[0] - start) > 1e-6 or abs(temperatures[-1] - stop) > 1e-6:
             raise SpiceError(f"the sweep ran from {temperatures[0]:g} to {temperatures[-1]:g} C")
