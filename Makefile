@@ -2,51 +2,70 @@
 
 CONFIG := signoff/reuref.toml
 CORNER ?= tt
+PYTHON_EXE ?= python3
+SETUP := build/setup.done
+GDS_FILES := build/gds/reuref_ptat.gds build/gds/reuref_mirror.gds
 
-.PHONY: tails test signoff sim contributors crossed clean
+.PHONY: tails test signoff sim setup gds contributors crossed clean
 
 # whole circuit at one corner, trimmed, prints the four tails
-tails:
+tails: $(GDS_FILES)
 	signoff sim $(CONFIG) tails --corner $(CORNER) --out build/tails
 
-test:
+test: $(SETUP)
 	python3 -m pytest -q tests
 
-signoff:
+signoff: $(GDS_FILES)
 	signoff run $(CONFIG)
 
 # one bench while working, e.g. make sim BENCH=loop CORNER=ss_cold
-sim:
+sim: $(GDS_FILES)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/sim-$(BENCH)
+
+# Tools and Python packages, once a machine. Every target that runs a tool depends on this step,
+# so the main job and the tests work on a fresh clone. apt-get needs root, as in CI.
+SIMULATORS := ngspice signoff iverilog vvp openroad yosys
+
+$(SETUP): requirements.txt
+	@command -v iverilog >/dev/null || { apt-get update -qq && apt-get install -y -qq iverilog; }
+	@python3 -m pip --version >/dev/null 2>&1 || { apt-get update -qq && apt-get install -y -qq python3-pip; }
+	@for tool in $(SIMULATORS); do command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
+	@[ -f "$${FLOW_HOME:-}/Makefile" ] || { echo "missing tool: OpenROAD-flow-scripts (FLOW_HOME)" >&2; exit 1; }
+	python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
+	@mkdir -p $(@D) && touch $@
+
+setup: $(SETUP)
+
+# layouts from their script, which every simulation of the drawn cells needs
+$(GDS_FILES) &: layout/reuref_layout.py $(SETUP)
+	$(PYTHON_EXE) layout/reuref_layout.py
+
+gds: $(GDS_FILES)
 
 # trim-search logic: bench and reset test in Icarus, then the stock OpenROAD flow (about 2 minutes)
 .PHONY: logic flow
 
-logic:
+logic: $(GDS_FILES)
 	signoff sim $(CONFIG) logic --corner tt --out build/sim-logic
 
-flow:
+flow: $(GDS_FILES)
 	signoff sim $(CONFIG) flow --corner tt --out build/sim-flow
 
 # datasheet curves into doc/img and its table into doc/datasheet_table.rst, from the last sign-off run
 .PHONY: datasheet
 DATASHEET_RUNS ?= build/signoff/reuref
 
-datasheet:
+datasheet: $(SETUP)
 	python3 doc/datasheet.py $(DATASHEET_RUNS)
 
-# layouts into build/gds, and their pictures into doc/img
-.PHONY: gds layout-png
-PYTHON_EXE ?= python3
+# pictures of the layouts into doc/img
+.PHONY: layout-png
 
-gds:
-	$(PYTHON_EXE) layout/reuref_layout.py
-
-layout-png: gds
+layout-png: $(GDS_FILES)
 	$(PYTHON_EXE) layout/layout_png.py
 
 # mismatch contributors of the untrimmed tail at tt, written to doc/mismatch_contributors.csv
-contributors:
+contributors: $(GDS_FILES)
 	python3 benches/contributors.py config build/contributors/contributors.toml
 	signoff validate build/contributors/contributors.toml
 	signoff sim build/contributors/contributors.toml untrimmed --corner tt --samples 30 -j 4 --out build/contributors-untrimmed
@@ -54,7 +73,7 @@ contributors:
 
 # each bench once at the crossed corners, outside CI; results in doc/crossed_corners.rst
 CROSSED := ss_hot_low,ss_cold_rlow,ff_hot_low,ff_cold,ff_hot_rhigh,ff_hot_low_rhigh,sf_cold,fs_hot
-crossed:
+crossed: $(GDS_FILES)
 	mkdir -p build
 	status=0; for bench in loop startup match tails psrr trim; do \
 	  signoff sim benches/crossed.toml $$bench --corner $(CROSSED) --samples 0 -j 4 --out build/crossed-$$bench \
@@ -67,12 +86,12 @@ crossed:
 MODEL_RUN := build/m-params
 MODEL_SIM := signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out $(MODEL_RUN)
 
-model-parameters:
+model-parameters: $(GDS_FILES)
 	$(MODEL_SIM)
 	python3 -m reuref.model parameters $(MODEL_RUN) reuref/model_parameters.csv --command "$(MODEL_SIM)"
 
 # after-trim error of mismatch draws at every corner, from the model; results in doc/yield.rst
-yield:
+yield: $(SETUP)
 	python3 -m reuref.model yield
 	python3 -m reuref.model delay
 
