@@ -97,3 +97,8 @@ yield: $(SETUP)
 
 clean:
 	rm -rf build .pytest_cache
+
+# wall and CPU time of every bench and of the planted faults, one after another on 8 cores (about 25 minutes)
+.PHONY: runtimes
+runtimes: $(GDS_FILES)
+	python3 doc/runtimes.py $(CONFIG) -j 8 --out build/runtimes

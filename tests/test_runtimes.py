@@ -1,0 +1,47 @@
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases"
+spec = importlib.util.spec_from_file_location("runtimes", ROOT / "doc/runtimes.py")
+runtimes = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(runtimes)
+
+
+def test_benches_in_order():
+    assert runtimes.benches(CASES / "runtimes.toml") == ["match", "tails"]
+
+
+@pytest.mark.parametrize("text", ["[[bench]\nname = 'x'", "name = 'no benches'", "[[bench]]\ndeck = 'nameless.sp'"])
+def test_benches_refuse_bad_configurations(tmp_path, text):
+    config = tmp_path / "bad.toml"
+    config.write_text(text)
+    with pytest.raises(runtimes.RuntimesError):
+        runtimes.benches(config)
+
+
+def test_benches_refuse_a_missing_file(tmp_path):
+    with pytest.raises(runtimes.RuntimesError):
+        runtimes.benches(tmp_path / "missing.toml")
+
+
+def test_table_totals():
+    text = runtimes.table([("trim", 120.0, 1800.0), ("loop", 30.0, 60.0)])
+    lines = text.splitlines()
+    assert lines[3].split() == ["trim", "2.0", "30.0"]
+    assert lines[4].split() == ["loop", "0.5", "1.0"]
+    assert lines[5].split() == ["total", "2.5", "31.0"]
+
+
+def test_table_needs_rows():
+    with pytest.raises(runtimes.RuntimesError):
+        runtimes.table([])
+
+
+def test_timed_counts_a_child_and_fails_with_it(tmp_path):
+    wall, cpu = runtimes.timed(["python3", "-c", "sum(range(3_000_000))"], tmp_path / "busy.log")
+    assert 0 < cpu < 30 and wall >= cpu * 0.5
+    with pytest.raises(runtimes.RuntimesError, match="exited with 3"):
+        runtimes.timed(["python3", "-c", "raise SystemExit(3)"], tmp_path / "failed.log")
