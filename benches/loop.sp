@@ -5,8 +5,8 @@ reuref CTAT loop gain testbench
 .param bit2={floor(code/4)-2*floor(code/8)} bit3={floor(code/8)-2*floor(code/16)}
 
 * reuref with the amplifier output cut from cbias
-.subckt reuref_open VDD VSS IOUT0 IOUT1 IOUT2 IOUT3 TRIM0 TRIM1 TRIM2 TRIM3 ampout cbias
-xstartup VDD VSS ngate pbias reuref_startup
+.subckt reuref_open VDD VSS IOUT0 IOUT1 IOUT2 IOUT3 TRIM0 TRIM1 TRIM2 TRIM3 PD ampout cbias
+xstartup VDD VSS PD ngate pbias pcas cbias isum ibias reuref_startup
 xptat VDD VSS pbias pcas ngate nr1 reuref_ptat
 xtrim VDD VSS nr1 nr2 TRIM0 TRIM1 TRIM2 TRIM3 reuref_trim
 xamp VDD VSS pbias pcas tapr tape ampout reuref_amp
@@ -26,6 +26,10 @@ Rtrim1 trim1_drive trim1 1k
 Rtrim2 trim2_drive trim2 1k
 Rtrim3 trim3_drive trim3 1k
 
+* power-down pin held low through 1k, as a driver on VDD would
+Vpd pd_drive 0 dc 0
+Rpd pd_drive pd 1k
+
 * tail loads
 Vhold0 hold0 0 dc 0.85
 Vhold1 hold1 0 dc 0.85
@@ -36,7 +40,7 @@ Rload1 hold1 iout1 50
 Rload2 hold2 iout2 50
 Rload3 hold3 iout3 50
 
-xdut vdd 0 iout0 iout1 iout2 iout3 trim0 trim1 trim2 trim3 ampout cbias reuref_open
+xdut vdd 0 iout0 iout1 iout2 iout3 trim0 trim1 trim2 trim3 pd ampout cbias reuref_open
 
 * probe, plus side on the load
 Vprobe cbias ampout dc 0 ac 1

@@ -16,6 +16,10 @@ Rtrim1 trim1_drive trim1 1k
 Rtrim2 trim2_drive trim2 1k
 Rtrim3 trim3_drive trim3 1k
 
+* power-down pin held low through 1k, as a driver on VDD would
+Vpd pd_drive 0 dc 0
+Rpd pd_drive pd 1k
+
 * tail loads
 Vhold0 hold0 0 dc 0.5
 Vhold1 hold1 0 dc 0.5
@@ -26,7 +30,7 @@ Rload1 hold1 iout1 50
 Rload2 hold2 iout2 50
 Rload3 hold3 iout3 50
 
-xdut vdd 0 iout0 iout1 iout2 iout3 trim0 trim1 trim2 trim3 reuref
+xdut vdd 0 iout0 iout1 iout2 iout3 trim0 trim1 trim2 trim3 pd reuref
 
 * The trim sets the sum current ahead of the output mirror, so code 8 stands for every code here.
 .control

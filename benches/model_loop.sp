@@ -15,8 +15,12 @@ rtrim1 drive1 trim1 1k
 rtrim2 drive2 trim2 1k
 rtrim3 drive3 trim3 1k
 
+* power-down pin held low through 1k
+vpd pd_drive 0 dc 0
+rpd pd_drive pd 1k
+
 * core, DACs and CTAT loop, each DAC current read at its port
-xstartup vdd 0 ngate pbias reuref_startup
+xstartup vdd 0 pd ngate pbias pcas cbias isum ibias reuref_startup
 xptat vdd 0 pbias pcas ngate core_r1 reuref_ptat
 vr1 core_r1 nr1 dc 0
 xtrim vdd 0 nr1 nr2 trim0 trim1 trim2 trim3 reuref_trim

@@ -16,6 +16,10 @@ Rtrim1 trim1_drive trim1 1k
 Rtrim2 trim2_drive trim2 1k
 Rtrim3 trim3_drive trim3 1k
 
+* power-down pin held low through 1k, as a driver on VDD would
+Vpd pd_drive 0 dc 0
+Rpd pd_drive pd 1k
+
 * tail loads, each read by a 0 V source and a 1 V/A transresistance
 Vhold0 hold0 0 dc 0.85
 Vhold1 hold1 0 dc 0.85
@@ -34,7 +38,7 @@ Hsense1 noise1 0 Vsense1 1
 Hsense2 noise2 0 Vsense2 1
 Hsense3 noise3 0 Vsense3 1
 
-xdut vdd 0 iout0 iout1 iout2 iout3 trim0 trim1 trim2 trim3 reuref
+xdut vdd 0 iout0 iout1 iout2 iout3 trim0 trim1 trim2 trim3 pd reuref
 
 * Each noise run adds a spectrum plot and a plot of integrated contributions, in that order.
 * 100 points a decade resolve the peak at the loop's crossover, which 20 points read 10% low.

@@ -19,9 +19,14 @@ Rtrim1 trim1_drive trim1 1k
 Rtrim2 trim2_drive trim2 1k
 Rtrim3 trim3_drive trim3 1k
 
+* power-down pin held low through 1k
+Vpd pd_drive 0 dc 0
+Rpd pd_drive pd 1k
+
 * core and start-up, I_P read on its way into the R1 DAC
 xdut vdd 0 pbias pcas ngate nr1_pin reuref_ptat
-xstartup vdd 0 ngate pbias reuref_startup
+* The start-up's clamps of cbias, isum and ibias sit on their rails here, off while PD is low.
+xstartup vdd 0 pd ngate pbias pcas vdd 0 0 reuref_startup
 Vread nr1_pin nr1 dc 0
 xtrim vdd 0 nr1 nr2 trim0 trim1 trim2 trim3 reuref_trim
 

@@ -1,9 +1,9 @@
 * reuref top: seven leaves, four 50 uA tails
 
-.subckt reuref VDD VSS IOUT0 IOUT1 IOUT2 IOUT3 TRIM0 TRIM1 TRIM2 TRIM3
+.subckt reuref VDD VSS IOUT0 IOUT1 IOUT2 IOUT3 TRIM0 TRIM1 TRIM2 TRIM3 PD
 
 * core and its start-up
-xstartup VDD VSS ngate pbias reuref_startup
+xstartup VDD VSS PD ngate pbias pcas cbias isum ibias reuref_startup
 xptat VDD VSS pbias pcas ngate nr1 reuref_ptat
 
 * trim DACs and pin buffers

@@ -42,7 +42,7 @@ DECK = """\
 .include "{top}"
 
 vsupply vdd 0 dc {supply} pwl(0 0 {ramp:g} {supply})
-xdut vdd 0 iout0 iout1 iout2 iout3 trim0 trim1 trim2 trim3 reuref
+xdut vdd 0 iout0 iout1 iout2 iout3 trim0 trim1 trim2 trim3 pd reuref
 
 {loads}
 * tester: clock, reset, start, and the comparison of the summed tails
@@ -70,6 +70,10 @@ rtrim0 drive0 trim0 1k
 rtrim1 drive1 trim1 1k
 rtrim2 drive2 trim2 1k
 rtrim3 drive3 trim3 1k
+
+* power-down pin held low through 1k
+vpd pd_drive 0 dc 0
+rpd pd_drive pd 1k
 .end
 """
 

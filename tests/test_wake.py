@@ -1,0 +1,338 @@
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from reuref import figures, wake
+from reuref.figures import FigureError
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases"
+UA = 1e-6
+FINALS = [50 * UA, 50.5 * UA, 49.5 * UA, 51 * UA]
+TAU = 80e-9
+SUPPLY_RUNNING = 200 * UA
+SUPPLY_DOWN = 20e-9
+LEAK_LOW = [1e-10, -2e-10, 3e-10, 4e-10]
+LEAK_HIGH = [5e-10, 6e-10, -7e-10, 8e-10]
+
+
+def timeline():
+    return figures.read_assignments(CASES / "wake_times.txt")
+
+
+def synthetic_run(times, delays, stuck=None):
+    """A table as the bench writes it: tails off in power-down, then a first-order rise after each delay.
+
+    delays[case] is the time from PD's falling edge to the start of the rise; the tail named by
+    stuck = (case, branch) stays off through that case's window.
+    """
+    cases = wake.read_cases(times)
+    time = np.arange(0, times["stop"] + 5e-9, 10e-9)
+    vdd = np.full_like(time, 1.8)
+    pd = np.zeros_like(time)
+    supply = np.full_like(time, SUPPLY_RUNNING)
+    tails = [np.zeros_like(time) for _ in FINALS]
+
+    for index, case in enumerate(cases):
+        pd[(time >= case.pd_from) & (time < case.fall)] = 1.8
+        supply[(time >= case.pd_from) & (time < case.fall)] = SUPPLY_DOWN
+        following = cases[index + 1].pd_from if index + 1 < len(cases) else times["stop"] + 1e-9
+        after = (time >= case.fall) & (time < following)
+        start = case.fall + delays[index]
+        for branch, final in enumerate(FINALS):
+            rising = final * (1 - np.exp(-np.clip(time - start, 0, None) / TAU))
+            if stuck == (index, branch):
+                rising = np.zeros_like(time)
+            tails[branch][after] = rising[after]
+    tails = [np.where(time >= times["stop"] - 1e-9, final, tail) for final, tail in zip(FINALS, tails)]
+
+    for window, leaks in (("leak_low", LEAK_LOW), ("leak_high", LEAK_HIGH)):
+        inside = (time >= times[f"{window}_from"] - 1e-9) & (time <= times[f"{window}_to"] + 1e-9)
+        for branch, leak in enumerate(leaks):
+            tails[branch][inside] = leak
+
+    table = {"time": time, "v(vdd)": vdd, "v(pd)": pd, "i(vsupply)": -supply}
+    for branch, tail in enumerate(tails):
+        table[f"i(vhold{branch})"] = -tail
+    return table
+
+
+DELAYS = [4.0e-6, 3.1e-6, 3.2e-6, 3.3e-6, 3.4e-6, 3.5e-6]
+
+
+def figure_values(results, name):
+    return [value for figure, value, _ in results if figure == name]
+
+
+# settling
+
+def test_settle_of_a_first_order_rise():
+    time = np.linspace(0, 10e-6, 100001)
+    current = 50 * UA * (1 - np.exp(-np.clip(time - 2e-6, 0, None) / TAU))
+    expected = 2e-6 + TAU * math.log(100) - 1e-6
+    assert wake.settle_time(time, current, 1e-6, 10e-6, 50 * UA) == pytest.approx(expected, rel=1e-3)
+
+
+@pytest.mark.parametrize("values, expected", [
+    ([100, 52, 50, 50], 1.75),
+    ([0, 48, 50, 50], 1.75),
+    ([0, 48, 52, 50], 2.75),
+])
+def test_settle_crosses_the_band_edge_on_the_side_it_comes_from(values, expected):
+    time = np.array([0.0, 1.0, 2.0, 3.0]) * 1e-6
+    current = np.array(values, dtype=float) * UA
+    assert wake.settle_time(time, current, 0.0, 3e-6, 50 * UA) == pytest.approx(expected * 1e-6, rel=1e-9)
+
+
+def test_tail_that_never_arrives_gets_the_whole_window():
+    time = np.linspace(0, 10e-6, 1001)
+    current = np.full_like(time, 45 * UA)
+    assert wake.settle_time(time, current, 2e-6, 10e-6, 50 * UA) == pytest.approx(8e-6)
+
+
+def test_tail_inside_the_band_throughout_settles_at_once():
+    time = np.linspace(0, 10e-6, 1001)
+    current = np.full_like(time, 50.2 * UA)
+    assert wake.settle_time(time, current, 2e-6, 10e-6, 50 * UA) == 0.0
+
+
+def test_settle_ignores_what_lies_before_the_window():
+    time = np.linspace(0, 10e-6, 1001)
+    current = np.where(time < 1e-6, 0.0, 50 * UA)
+    assert wake.settle_time(time, current, 2e-6, 10e-6, 50 * UA) == 0.0
+
+
+@pytest.mark.parametrize("start, stop, final", [
+    (-1e-6, 5e-6, 50 * UA),
+    (2e-6, 11e-6, 50 * UA),
+    (5e-6, 2e-6, 50 * UA),
+    (2e-6, 5e-6, 0.0),
+    (2e-6, 5e-6, float("nan")),
+])
+def test_bad_settle_window_or_final_fails(start, stop, final):
+    time = np.linspace(0, 10e-6, 101)
+    with pytest.raises(FigureError):
+        wake.settle_time(time, np.full_like(time, 50 * UA), start, stop, final)
+
+
+def test_settle_of_garbled_data_fails():
+    time = np.linspace(0, 10e-6, 101)
+    current = np.full_like(time, 50 * UA)
+    current[50] = np.nan
+    with pytest.raises(FigureError):
+        wake.settle_time(time, current, 1e-6, 9e-6, 50 * UA)
+    with pytest.raises(FigureError):
+        wake.settle_time(time[::-1], current, 1e-6, 9e-6, 50 * UA)
+
+
+def test_wake_is_the_latest_tail_in_either_order():
+    time = np.linspace(0, 10e-6, 100001)
+    early = 50 * UA * (1 - np.exp(-time / TAU))
+    late = 50 * UA * (1 - np.exp(-time / (2 * TAU)))
+    expected = 2 * TAU * math.log(100)
+    assert wake.wake_time(time, [early, late], 0.0, 10e-6, [50 * UA] * 2) == pytest.approx(expected, rel=1e-3)
+    assert wake.wake_time(time, [late, early], 0.0, 10e-6, [50 * UA] * 2) == pytest.approx(expected, rel=1e-3)
+
+
+def test_wake_needs_a_final_for_every_tail():
+    time = np.linspace(0, 10e-6, 101)
+    with pytest.raises(FigureError):
+        wake.wake_time(time, [np.full_like(time, 50 * UA)] * 2, 0.0, 10e-6, [50 * UA])
+
+
+# overshoot
+
+def test_overshoot_of_a_peak():
+    time = np.linspace(0, 10e-6, 1001)
+    current = np.where((time > 4e-6) & (time < 5e-6), 60 * UA, 50 * UA)
+    assert wake.overshoot_pct(time, current, 1e-6, 10e-6, 50 * UA) == pytest.approx(20)
+
+
+def test_overshoot_of_a_monotonic_rise_is_zero_not_negative():
+    time = np.linspace(0, 10e-6, 1001)
+    current = 50 * UA * (1 - np.exp(-time / TAU))
+    assert wake.overshoot_pct(time, current, 0.0, 10e-6, 50 * UA) == 0.0
+
+
+def test_overshoot_looks_only_inside_its_window():
+    time = np.linspace(0, 10e-6, 1001)
+    current = np.where(time < 1e-6, 90 * UA, 50 * UA)
+    current[time > 9.5e-6] = 80 * UA
+    assert wake.overshoot_pct(time, current, 2e-6, 9e-6, 50 * UA) == 0.0
+    assert wake.overshoot_pct(time, current, 2e-6, 10e-6, 50 * UA) == pytest.approx(60)
+
+
+def test_overshoot_of_a_tail_that_never_started_fails():
+    time = np.linspace(0, 10e-6, 101)
+    with pytest.raises(FigureError):
+        wake.overshoot_pct(time, np.zeros_like(time), 0.0, 10e-6, 1e-9)
+
+
+# timeline
+
+def test_cases_from_the_timeline():
+    cases = wake.read_cases(timeline())
+    assert [case.label for case in cases] == ["power-up with PD high", "PD held 50 ns", "PD held 200 ns",
+                                              "PD held 2 us", "PD held 20 us", "PD held 100 us"]
+    assert cases[0].pd_from == 0.0 and cases[0].fall == pytest.approx(7e-6)
+    assert cases[0].end == pytest.approx(22e-6 - wake.EDGE_GUARD, abs=1e-12)
+    assert cases[5].fall == pytest.approx(204.25e-6) and cases[5].end == pytest.approx(224.25e-6)
+
+
+@pytest.mark.parametrize("name", ["wake_times_missing.txt", "wake_times_unordered.txt"])
+def test_bad_timeline_fails(name):
+    with pytest.raises(FigureError):
+        wake.read_cases(figures.read_assignments(CASES / name))
+
+
+def test_timeline_without_a_leakage_window_fails():
+    times = timeline()
+    del times["leak_high_to"]
+    with pytest.raises(FigureError):
+        wake.read_cases(times)
+
+
+def test_leakage_read_outside_power_down_fails():
+    times = timeline()
+    table = synthetic_run(times, DELAYS)
+    times["leak_high_from"], times["leak_high_to"] = times["fall5"] + 1e-6, times["fall5"] + 2e-6
+    with pytest.raises(FigureError):
+        wake.analyse(table, times)
+
+
+def test_garbled_timeline_fails():
+    with pytest.raises(FigureError):
+        figures.read_assignments(CASES / "wake_times_garbled.txt")
+
+
+def test_pd_pin_that_follows_the_timeline_passes():
+    times = timeline()
+    table = synthetic_run(times, DELAYS)
+    wake.check_pd(table["time"], table["v(pd)"], table["v(vdd)"], wake.read_cases(times))
+
+
+def test_pd_pin_with_a_missing_pulse_fails():
+    times = timeline()
+    table = synthetic_run(times, DELAYS)
+    cases = wake.read_cases(times)
+    table["v(pd)"][(table["time"] >= cases[3].pd_from) & (table["time"] < cases[3].fall)] = 0.0
+    with pytest.raises(FigureError):
+        wake.check_pd(table["time"], table["v(pd)"], table["v(vdd)"], cases)
+
+
+def test_pd_pin_inverted_fails():
+    times = timeline()
+    table = synthetic_run(times, DELAYS)
+    table["v(pd)"] = 1.8 - table["v(pd)"]
+    with pytest.raises(FigureError):
+        wake.check_pd(table["time"], table["v(pd)"], table["v(vdd)"], wake.read_cases(times))
+
+
+# the whole bench
+
+def test_figures_of_a_run():
+    times = timeline()
+    results, _ = wake.analyse(synthetic_run(times, DELAYS), times)
+
+    # the latest tail sets each case's wake, and the slowest final settles last
+    wakes = figure_values(results, "wake_us")
+    expected = [(delay + TAU * math.log(100)) * 1e6 for delay in DELAYS]
+    assert wakes == pytest.approx(expected, rel=1e-3)
+    assert figure_values(results, "wake_overshoot_pct") == pytest.approx([0.0] * 24, abs=1e-9)
+
+    assert figure_values(results, "pd_current_ua") == pytest.approx([(SUPPLY_DOWN + sum(LEAK_HIGH)) * 1e6], rel=1e-6)
+    leaks = figure_values(results, "pd_tail_leakage_na")
+    assert leaks == pytest.approx([abs(leak) * 1e9 for leak in LEAK_LOW + LEAK_HIGH], rel=1e-6)
+
+
+def test_overshoot_is_read_after_the_falling_edge_for_each_tail():
+    times = timeline()
+    table = synthetic_run(times, DELAYS)
+    cases = wake.read_cases(times)
+    time = table["time"]
+    entry = (time > cases[3].pd_from) & (time < cases[3].pd_from + 20e-9)
+    table["i(vhold0)"][entry] = -2 * FINALS[0]
+    spike = (time > cases[3].fall + 4.5e-6) & (time < cases[3].fall + 4.6e-6)
+    table["i(vhold1)"][spike] = -1.1 * FINALS[1]
+    results, _ = wake.analyse(table, times)
+    overshoots = figure_values(results, "wake_overshoot_pct")
+    assert overshoots[3 * 4 + 1] == pytest.approx(10, rel=1e-6)
+    assert overshoots[3 * 4 + 0] == pytest.approx(0, abs=1e-9)
+    assert sum(overshoots) == pytest.approx(10, rel=1e-6)
+
+
+def test_a_tail_stuck_in_one_case_fails_that_wake():
+    times = timeline()
+    results, cases = wake.analyse(synthetic_run(times, DELAYS, stuck=(2, 3)), times)
+    wakes = figure_values(results, "wake_us")
+    assert wakes[2] == pytest.approx((cases[2].end - cases[2].fall) * 1e6)
+    assert wakes[2] > 10
+    assert wakes[3] < 5
+
+
+def test_circuit_that_never_starts_fails():
+    times = timeline()
+    table = synthetic_run(times, DELAYS)
+    for branch in range(4):
+        table[f"i(vhold{branch})"] = np.zeros_like(table["time"])
+    with pytest.raises(FigureError):
+        wake.analyse(table, times)
+
+
+def test_run_shorter_than_the_timeline_fails():
+    times = timeline()
+    with pytest.raises(FigureError):
+        wake.analyse(figures.read_table(CASES / "wake_tran_truncated.txt"), times)
+
+
+def test_curve_starts_before_the_falling_edge():
+    times = timeline()
+    table = synthetic_run(times, DELAYS)
+    cases = wake.read_cases(times)
+    curve = wake.curve(table, cases[4])
+    assert curve[0, 0] == pytest.approx(-1e-6, abs=1e-8)
+    assert curve[-1, 0] == pytest.approx(10e-6, abs=1e-8)
+    assert curve[0, 1] == pytest.approx(1.8) and curve[-1, 1] == 0.0
+    assert curve[-1, 2:] == pytest.approx(FINALS, rel=1e-6)
+
+
+# the post script
+
+def run_post(folder):
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "wake.py")], cwd=ROOT, capture_output=True,
+                          text=True, env={"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"})
+
+
+def write_run(folder, table, times_file):
+    names = list(table)
+    np.savetxt(folder / "wake_tran.txt", np.column_stack([table[name] for name in names]), fmt="%.10e",
+               header=" ".join(names), comments="")
+    (folder / "wake_times.txt").write_text(times_file.read_text())
+
+
+def test_post_script_prints_every_figure(tmp_path):
+    write_run(tmp_path, synthetic_run(timeline(), DELAYS), CASES / "wake_times.txt")
+    done = run_post(tmp_path)
+    assert done.returncode == 0, done.stderr
+    names = [line.split(" = ")[0] for line in done.stdout.splitlines()]
+    assert names.count("wake_us") == 6 and names.count("wake_overshoot_pct") == 24
+    assert names.count("pd_current_ua") == 1 and names.count("pd_tail_leakage_na") == 8
+    assert (tmp_path / "wake_curve.txt").exists()
+
+
+def test_post_script_fails_without_its_table(tmp_path):
+    (tmp_path / "wake_times.txt").write_text((CASES / "wake_times.txt").read_text())
+    done = run_post(tmp_path)
+    assert done.returncode != 0
+    assert "wake_us" not in done.stdout
+
+
+def test_post_script_fails_on_a_garbled_timeline(tmp_path):
+    write_run(tmp_path, synthetic_run(timeline(), DELAYS), CASES / "wake_times_garbled.txt")
+    done = run_post(tmp_path)
+    assert done.returncode != 0
+    assert "wake_us" not in done.stdout
