@@ -1,21 +1,11 @@
 reuref supply ripple testbench
 .include ../netlist/reuref.spice
 
-.param vdd=1.8 code=8
-.param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}
-.param bit2={floor(code/4)-2*floor(code/8)} bit3={floor(code/8)-2*floor(code/16)}
+.param vdd=1.8
 .param ripple_hz=1e3
 
-* supply with ripple, trim pins following it as a driver on VDD would
+* supply with ripple
 Vsupply vdd 0 dc {vdd} ac 1 sin({vdd} 0.1 {ripple_hz})
-Etrim0 trim0_drive 0 vdd 0 {bit0}
-Etrim1 trim1_drive 0 vdd 0 {bit1}
-Etrim2 trim2_drive 0 vdd 0 {bit2}
-Etrim3 trim3_drive 0 vdd 0 {bit3}
-Rtrim0 trim0_drive trim0 1k
-Rtrim1 trim1_drive trim1 1k
-Rtrim2 trim2_drive trim2 1k
-Rtrim3 trim3_drive trim3 1k
 
 * power-down pin held low through 1k, as a driver on VDD would
 Vpd pd_drive 0 dc 0
@@ -33,13 +23,16 @@ Rload3 hold3 iout3 50
 
 xdut vdd 0 iout0 iout1 iout2 iout3 trim0 trim1 trim2 trim3 pd reuref
 
+* trim pins, and the code by the trim rule
+.include trim_rule.inc
+
 .control
 set wr_singlescale
 set wr_vecnames
 
 * small signal
 op
-wrdata psrr_op.txt i(vhold0) i(vhold1) i(vhold2) i(vhold3)
+wrdata psrr_op.txt v(code_probe) v(temperature) v(vdd) i(vhold0) i(vhold1) i(vhold2) i(vhold3)
 ac dec 10 1k 500meg
 wrdata psrr_ac.txt i(vhold0) i(vhold1) i(vhold2) i(vhold3)
 

@@ -9,6 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
+from reuref import trim
+
 # Below this a tail is taken as not started, however flat it is.
 STARTED_CURRENT = 25e-6
 
@@ -98,6 +100,78 @@ def read_assignments(path):
     if not found:
         raise FigureError(f"{path}: empty")
     return found
+
+
+# Trim code chosen inside a deck
+
+SEARCH = {"v(temperature)": 27.0, "v(vdd)": 1.8, "v(hold0)": 0.85, "v(hold1)": 0.85, "v(hold2)": 0.85, "v(hold3)": 0.85}
+
+
+def single(table, name):
+    values = column(table, name)
+    if len(values) != 1:
+        raise FigureError(f"{name} holds {len(values)} values, not one operating point")
+    return float(np.real(values[0]))
+
+
+def _code(table):
+    code = single(table, "v(code_probe)")
+    if abs(code - round(code)) > 1e-6 or not 0 <= round(code) < trim.CODES:
+        raise FigureError(f"code {code:g} is not one of 0 to {trim.CODES - 1}")
+    return round(code)
+
+
+def searched_code(trials):
+    """The code of a deck's trim search, from its trial tables in the order that it ran them.
+
+    The trials must be exactly those that the rule asks for on their own currents. A failed
+    operating point leaves the last plot's values, which shows here as a repeated code, a
+    wrong temperature or a wrong supply.
+    """
+    records = []
+    for index, table in enumerate(trials):
+        for name, wanted in SEARCH.items():
+            if abs(single(table, name) - wanted) > 1e-6:
+                raise FigureError(f"trial {index} ran with {name} at {single(table, name):g}, not {wanted:g}")
+        tails = running([-single(table, f"i(vhold{branch})") for branch in range(trim.BRANCHES)], f"trial {index}")
+        records.append((_code(table), tails.sum()))
+
+    visited = []
+
+    def total(trial):
+        if len(visited) == len(records) or records[len(visited)][0] != trial:
+            found = records[len(visited)][0] if len(visited) < len(records) else "nothing"
+            raise FigureError(f"the rule's trial {len(visited)} is code {trial}, and the deck recorded {found}")
+        visited.append(trial)
+        return records[len(visited) - 1][1]
+
+    code = trim.choose_code(total)
+    if len(visited) != len(records):
+        raise FigureError(f"the deck recorded {len(records)} trials, and the rule takes {len(visited)}")
+    return code
+
+
+def read_search(folder):
+    return searched_code([read_table(Path(folder) / f"trim_trial{index}.txt") for index in range(trim.BITS)])
+
+
+def check_measured_at(table, code, temperature, supply):
+    """An error unless the measuring operating point ran at this code, temperature and supply."""
+    if _code(table) != code:
+        raise FigureError(f"the deck measured at code {_code(table)}, and its search chose {code}")
+    for name, wanted in (("v(temperature)", temperature), ("v(vdd)", supply)):
+        if abs(single(table, name) - wanted) > 1e-6:
+            raise FigureError(f"the deck measured with {name} at {single(table, name):g}, not {wanted:g}")
+
+
+def corner_conditions():
+    """Temperature and supply of the run, from signoff's environment."""
+    try:
+        return float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"])
+    except KeyError as error:
+        raise FigureError(f"{error.args[0]} is not set; run the bench through signoff") from None
+    except ValueError as error:
+        raise FigureError(f"SIGNOFF_TEMP or SIGNOFF_VDD is not a number: {error}") from None
 
 
 # Waveform windows

@@ -1,4 +1,5 @@
 import math
+import shutil
 from pathlib import Path
 
 import numpy as np
@@ -306,3 +307,140 @@ def test_run_post_exits_non_zero_on_a_bad_table(tmp_path, monkeypatch, error):
     with pytest.raises(SystemExit) as stop:
         figures.run_post(main, "demo")
     assert stop.value.code not in (0, None)
+
+
+# trim code chosen inside a deck
+
+SEARCH_CASE = CASES / "search_ff_hot"
+THRESHOLD = 4 * (50e-6 + 0.5 * 0.0215 * 50e-6)
+
+
+def trial(code, total, temperature=27.0, supply=1.8, hold=0.85, tails=None):
+    """One operating point of the search as read_table gives it, with the tails sunk (negative)."""
+    tails = tails or [total / 4] * 4
+    table = {"v(code_probe)": np.array([float(code)]), "v(temperature)": np.array([temperature]),
+             "v(vdd)": np.array([supply])}
+    table |= {f"v(hold{branch})": np.array([hold]) for branch in range(4)}
+    table |= {f"i(vhold{branch})": np.array([-tail]) for branch, tail in enumerate(tails)}
+    return table
+
+
+def test_search_of_a_real_run():
+    assert figures.read_search(SEARCH_CASE) == 1
+
+
+def test_search_keeps_a_bit_at_the_threshold_and_drops_it_just_above():
+    # 8 above, 4 kept, 6 above, 5 kept: code 5
+    trials = [trial(8, THRESHOLD + 1e-9), trial(4, THRESHOLD - 1e-6), trial(6, THRESHOLD + 1e-9), trial(5, THRESHOLD)]
+    assert figures.searched_code(trials) == 5
+    trials = [trial(8, THRESHOLD - 1e-9), trial(12, THRESHOLD + 1e-9), trial(10, THRESHOLD - 1e-9), trial(11, THRESHOLD + 1e-9)]
+    assert figures.searched_code(trials) == 10
+
+
+def test_search_sums_four_tails_against_four_targets():
+    # Two tails at 75 uA and two at 25.5 uA sum to 201 uA, under the threshold, though the first tail is far above 50 uA.
+    uneven = [75e-6, 75e-6, 25.5e-6, 25.5e-6]
+    trials = [trial(8, sum(uneven), tails=uneven), trial(12, THRESHOLD + 1e-6), trial(10, THRESHOLD + 1e-6), trial(9, THRESHOLD + 1e-6)]
+    assert figures.searched_code(trials) == 8
+    # Just over half the threshold keeps every bit; a threshold or a sum off by 2 would keep none.
+    trials = [trial(code, THRESHOLD / 2 + 1e-6) for code in (8, 12, 14, 15)]
+    assert figures.searched_code(trials) == 15
+
+
+def test_search_with_trials_out_of_order_fails():
+    trials = [trial(8, THRESHOLD + 1e-9), trial(4, THRESHOLD - 1e-6), trial(6, THRESHOLD + 1e-9), trial(5, THRESHOLD - 1e-6)]
+    with pytest.raises(FigureError):
+        figures.searched_code([trials[1], trials[0], trials[2], trials[3]])
+
+
+def test_search_with_a_repeated_operating_point_fails():
+    # A failed op leaves the last plot in place, so the third record repeats the second.
+    trials = [trial(8, THRESHOLD + 1e-9), trial(4, THRESHOLD - 1e-6), trial(4, THRESHOLD - 1e-6), trial(6, THRESHOLD - 1e-6)]
+    with pytest.raises(FigureError):
+        figures.searched_code(trials)
+
+
+@pytest.mark.parametrize("count", [3, 5])
+def test_search_with_a_trial_missing_or_extra_fails(count):
+    trials = [trial(8, THRESHOLD + 1e-9), trial(4, THRESHOLD + 1e-9), trial(2, THRESHOLD + 1e-9), trial(1, THRESHOLD + 1e-9)]
+    trials += [trial(0, THRESHOLD - 1e-6)]
+    with pytest.raises(FigureError):
+        figures.searched_code(trials[:count])
+
+
+@pytest.mark.parametrize("condition", [{"temperature": 85.0}, {"supply": 1.98}, {"hold": 0.5}])
+def test_search_away_from_27_c_and_1_8_v_fails(condition):
+    trials = [trial(8, THRESHOLD + 1e-9), trial(4, THRESHOLD - 1e-6), trial(6, THRESHOLD + 1e-9, **condition), trial(5, THRESHOLD - 1e-6)]
+    with pytest.raises(FigureError):
+        figures.searched_code(trials)
+
+
+@pytest.mark.parametrize("code", [4.5, 16, -1])
+def test_search_with_an_impossible_code_fails(code):
+    trials = [trial(code, THRESHOLD)] + [trial(4, THRESHOLD)] * 3
+    with pytest.raises(FigureError):
+        figures.searched_code(trials)
+
+
+def test_search_with_a_stuck_tail_fails():
+    stuck = [50e-6, 50e-6, 50e-6, 0.0]
+    trials = [trial(8, sum(stuck), tails=stuck), trial(12, THRESHOLD), trial(14, THRESHOLD), trial(15, THRESHOLD)]
+    with pytest.raises(FigureError):
+        figures.searched_code(trials)
+
+
+def test_search_with_tails_read_as_sources_fails():
+    trials = [trial(8, -THRESHOLD), trial(12, -THRESHOLD), trial(14, -THRESHOLD), trial(15, -THRESHOLD)]
+    with pytest.raises(FigureError):
+        figures.searched_code(trials)
+
+
+def test_search_of_a_transient_table_fails():
+    table = trial(8, THRESHOLD)
+    table["v(code_probe)"] = np.array([8.0, 8.0])
+    with pytest.raises(FigureError):
+        figures.searched_code([table] + [trial(4, THRESHOLD)] * 3)
+
+
+def test_search_with_a_missing_trial_file_fails(tmp_path):
+    for index in range(3):
+        shutil.copy(SEARCH_CASE / f"trim_trial{index}.txt", tmp_path)
+    with pytest.raises(FileNotFoundError):
+        figures.read_search(tmp_path)
+
+
+def test_search_with_a_garbled_trial_file_fails(tmp_path):
+    for index in range(4):
+        shutil.copy(SEARCH_CASE / f"trim_trial{index}.txt", tmp_path)
+    text = (tmp_path / "trim_trial2.txt").read_text().replace("-5.1424451142e-05", "-5.14244fail", 1)
+    (tmp_path / "trim_trial2.txt").write_text(text)
+    with pytest.raises(FigureError):
+        figures.read_search(tmp_path)
+
+
+def test_measured_at_the_corner():
+    table = figures.read_table(SEARCH_CASE / "noise_op.txt")
+    figures.check_measured_at(table, 1, 85.0, 1.98)
+
+
+@pytest.mark.parametrize("code, temperature, supply", [(8, 85.0, 1.98), (1, 27.0, 1.98), (1, 85.0, 1.8)])
+def test_measured_elsewhere_fails(code, temperature, supply):
+    table = figures.read_table(SEARCH_CASE / "noise_op.txt")
+    with pytest.raises(FigureError):
+        figures.check_measured_at(table, code, temperature, supply)
+
+
+def test_corner_conditions_from_signoff(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "-20")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.62")
+    assert figures.corner_conditions() == (-20.0, 1.62)
+
+
+@pytest.mark.parametrize("settings", [{"SIGNOFF_VDD": "1.62"}, {"SIGNOFF_TEMP": "27"}, {"SIGNOFF_TEMP": "hot", "SIGNOFF_VDD": "1.8"}])
+def test_corner_conditions_missing_or_garbled_fail(monkeypatch, settings):
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    for name, value in settings.items():
+        monkeypatch.setenv(name, value)
+    with pytest.raises(FigureError):
+        figures.corner_conditions()
