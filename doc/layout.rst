@@ -6,23 +6,34 @@ reuref_mirror and reuref_ptat are drawn by layout/reuref_layout.py with klayout.
 reuref_mirror
 -------------
 
-The cell is 214.9 um by 79.65 um (17,117 um2).
+The cell is 262.9 um by 73.65 um (19,363 um2).
 
 .. image:: img/reuref_mirror.png
 
 Main array
 ~~~~~~~~~~
 
-The forty main units sit in four rows of twelve. A unit (W 16, L 8 in the schematic) is drawn as two fingers of W 8, L 8 on either side of its drain, and neighbouring units share a source strip. Every unit is therefore the same source-drain-source group, with the same current directions as every other unit. LVS merges the fingers of a branch back into its eight units (W 128, L 8 in all).
+The forty main units sit in four rows of twelve. A unit (W 13, L 10 in the schematic) is drawn as two fingers of W 6.5, L 10 on either side of its drain, and neighbouring units share a source strip. Every unit is therefore the same source-drain-source group, with the same current directions as every other unit. LVS merges the fingers of a branch back into its eight units (W 104, L 10 in all).
 
-Each row holds two units of every branch, at equal distances either side of the row's centre, and the order from the centre outward moves by one place from row to row. Every branch's centroid is thus the centre of the array, and each branch takes four of the five distances from the centre. The rows from the top, with R for the reference (sref), 0 to 3 for the outputs and D for a dummy:
+Each row holds two units of every branch. We place a unit at its drain, with x in unit pitches (21.2 um) from the array's vertical centre line and y in row pitches (14.6 um) from its horizontal one. Over its eight units every branch then has the same sums:
+
+========================= =======
+Sum over a branch's units Value
+========================= =======
+x, y and xy               0
+abs(x)                    20
+x squared                 66
+y squared                 10
+========================= =======
+
+A gradient that is linear or quadratic in x and y, for example a bowl of oxide thickness centred on the array, therefore moves every branch by the same amount. The VSS drop along the buses grows with abs(x), so it too moves the branches nearly alike (below). The sum of squared distances from the array's centre is the same for every branch whatever the ratio of the two pitches (66 unit pitches squared plus 10 row pitches squared, 31,800 um2). No order that mirrors each branch's two units about the row's centre can give equal sums of x squared, so the two halves of a row differ. Terms of third order are not matched. The rows from the top, with R for the reference (sref), 0 to 3 for the outputs and D for a dummy:
 
 ::
 
-    row 3   D  1  0  R  3  2 | 2  3  R  0  1  D
-    row 2   D  0  R  3  2  1 | 1  2  3  R  0  D
-    row 1   D  R  3  2  1  0 | 0  1  2  3  R  D
-    row 0   D  3  2  1  0  R | R  0  1  2  3  D
+    row 3   D  1  3  R  2  0 | 1  3  R  2  0  D
+    row 2   D  2  0  R  2  1 | 0  3  R  1  3  D
+    row 1   D  3  0  0  3  R | R  2  1  1  2  D
+    row 0   D  R  1  2  1  3 | 2  0  3  0  R  D
 
 A dummy unit closes each end of every row, eight in all, with gate, drain, source and body on VSS. LVS drops them as shorted devices, along with the schematic's XMD0 and XMD1.
 
@@ -54,36 +65,36 @@ Every branch has two units in every row, so a drop along the centre trunk moves 
 VSS drop between branches
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Extraction gives capacitance only, so this drop is computed, not simulated. We model each row's bus as a resistor ladder with a node at every source strap (17.2 um apart on a bus 2.9 um wide). Each strap is 0.32 um wide and about 5.05 um long from the bus to the middle of its contact column, and the centre trunk is 2 um wide. Each unit sinks 6.25 uA (50 uA over eight units), split between its two source straps. That is 62.5 uA a row and 250 uA in all, the four tails and the reference. The met1 sheet resistance is 125 mOhm/sq, and 145 mOhm/sq in the high-resistance corner of the kit's Magic extraction rules.
+Extraction gives capacitance only, so this drop is computed, not simulated. We model each row's bus as a resistor ladder with a node at every source strap (21.2 um apart on a bus 2.9 um wide). Each strap is 0.32 um wide and about 4.3 um long from the bus to the middle of its contact column, and the centre trunk is 2 um wide. Each unit sinks 6.25 uA (50 uA over eight units), split between its two source straps. That is 62.5 uA a row and 250 uA in all, the four tails and the reference. The met1 sheet resistance is 125 mOhm/sq, and 145 mOhm/sq in the high-resistance corner of the kit's Magic extraction rules.
 
-At 145 mOhm/sq the end of a row sits 67 uV above its centre, and the branches' mean source rises over their eight units are:
+At 145 mOhm/sq the end of a row sits 83 uV above its centre, and the branches' mean source rises over their eight units are:
 
 ========= ==================
 Branch    Mean rise (uV)
 ========= ==================
-sref      58.9
-s0        54.9
-s1        52.2
-s2        51.8
-s3        65.8
+sref      64.8
+s0        65.2
+s1        65.2
+s2        65.4
+s3        65.4
 ========= ==================
 
-The largest difference between branch groups is 14 uV (12 uV at 125 mOhm/sq), against a budget of 0.05 mV for the VSS rail between groups (reuref architecture, section Budgets). At the main devices' gm/Id of 11.8 /V (schematic operating point at tt) that moves a tail by about 0.017%. Each strap's licon column adds about 8.5 Ohm (23 licons of 185 Ohm, and the mcons), which raises every unit alike except those next to a dummy, whose outer strap carries half the current. With it the largest difference is 13.6 uV. The figure is no longer true if the bus width, the strap widths or the row order change, and must then be computed again.
+The largest difference between branch groups is 0.6 uV (0.55 uV at 125 mOhm/sq), against a budget of 0.05 mV for the VSS rail between groups (reuref architecture, section Budgets). Each strap's licon column adds about 10.3 Ohm (19 licons of 185 Ohm, and the mcons), which raises every unit alike except those next to a dummy, whose outer strap carries half the current. The reference, s2 and s3 have two units next to a dummy and s0 and s1 one, because eight such places can't be shared equally among five branches. With the columns the largest difference is 2.4 uV, which at the main devices' gm/Id of 9.6 /V (schematic operating point at tt, tails at 0.5 V) moves a tail by about 0.002%. The figure is no longer true if the bus width, the strap widths or the row order change, and must then be computed again.
 
 Checks
 ~~~~~~
 
-``signoff run signoff/reuref_mirror.toml`` finds no error in the kit's KLayout deck or in Magic's full rules, matches 50 devices and 7 ports in LVS, and judges mirror_gain on the extracted netlist with 852 fF of wiring capacitance. The row takes each tail against the 50 uA input, with 4 uA on IBIAS (each source with 20 MOhm beside it) and the tails held at 0.5 V and at 1.2 V through 50 ohm. The table is from that run.
+``signoff run signoff/reuref_mirror.toml`` finds no error in the kit's KLayout deck or in Magic's full rules, matches 50 devices and 7 ports in LVS, and judges mirror_gain on the extracted netlist with 907 fF of wiring capacitance. The row takes each tail against the 50 uA input, with 4 uA on IBIAS (each source with 20 MOhm beside it) and the tails held at 0.5 V and at 1.2 V through 50 ohm. The table is from that run.
 
 ========= ==================== ====================
 Corner    Tails at 0.5 V (%)   Tails at 1.2 V (%)
 ========= ==================== ====================
-tt        -0.0193              0.0347
-ss_cold   -0.0189              0.0290
-ff_hot    -0.0216              0.0455
+tt        -0.0373              0.0515
+ss_cold   -0.0316              0.0386
+ff_hot    -0.0493              0.0756
 ========= ==================== ====================
 
-The four tails agree to four digits here, because the row runs without mismatch. In the whole circuit at tt (``signoff sim`` with the extracted mirror in place of its schematic, on the first netlists of the other blocks), the tail error after power-up was 1.0231% against 1.0232% with the schematic, and the worst pair of the 30-sample matching run was 0.686% against 0.438%. Both are met. The extracted netlist holds each branch as sixteen fingers, so a sample takes its random numbers in another order than with the schematic, and the two runs are different dies.
+The four tails agree to four digits here, because the row runs without mismatch. The same run applies the planted fault tests/faults/mirror_unit_off_by_one.patch, an off-by-one in the left half of each row, and LVS catches it (ISUM shorted to VSS through the dummy that it leaves on the gate bar). In the whole circuit at tt, with the extracted mirror and the other blocks as schematics, the worst pair of the 30-sample matching run is 0.428% (``signoff sim signoff/reuref.toml match --corner tt --samples 30``). The extracted netlist holds each branch as sixteen fingers, so a sample takes its random numbers in another order than with the schematic, and the two are different dies.
 
 reuref_ptat
 -----------

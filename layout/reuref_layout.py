@@ -134,15 +134,18 @@ def trunk(cell, x, y1, y2, width=TRUNK):
 
 # reuref_mirror
 
-# Each row holds two units of every branch, mirrored about its centre, and the order from the
-# centre outward turns by one place a row, so every branch's centroid is the array's centre.
-MIRROR_ROWS = ["R0123", "0123R", "123R0", "23R01"]
+# Rows from the bottom, left to right. Every row holds two units of every branch, and over its
+# eight units every branch has the same sums of x, y, |x|, x squared, y squared and xy from the
+# array's centre, so a linear or quadratic gradient moves every branch alike, and a VSS bus drop
+# that grows with |x| nearly so.
+MIRROR_ROWS = ["R12132030R", "3003RR2112", "20R2103R13", "13R2013R20"]
 BRANCHES = {"R": "sref", "0": "s0", "1": "s1", "2": "s2", "3": "s3"}
 DRAINS = list(BRANCHES.values())
 OUTPUTS = {"sref": "ISUM", "s0": "IOUT0", "s1": "IOUT1", "s2": "IOUT2", "s3": "IOUT3"}
 ROW_UNITS = 12                  # ten units and a dummy at each end
-UNIT_W, UNIT_L = 8, 8           # a W 16 L 8 unit is two fingers around its drain
-ROW_PITCH = 16.1
+UNIT_W, UNIT_L = 6.5, 10        # a W 13 L 10 unit is two fingers around its drain
+CASCODE_W = 8                   # finger of the W 64 cascodes
+ROW_PITCH = 14.6
 DIFF_Y = 3.95                   # over the row's tap strip and gate bar
 BAND_DIFF_Y = 6.25              # over the band's tap strip, channel and gate bar
 CHANNEL = {"sref": 3.45, "s0": 4.2, "s1": 4.95, "s2": 3.45, "s3": 4.2}
@@ -178,10 +181,12 @@ def mirror_row(cell, base, order):
     for first, last in ((0, 2), (2, -3), (-3, -1)):
         gate_bar(cell, strips[first] + STRIP / 2, strips[last] - STRIP / 2, y)
 
-    # branches from the centre outward, dummies left at the ends
+    # both halves from the centre outward, dummies left at the ends
     units = [None] * ROW_UNITS
-    for slot, branch in enumerate(order):
-        units[ROW_UNITS // 2 - 1 - slot] = units[ROW_UNITS // 2 + slot] = BRANCHES[branch]
+    half = len(order) // 2
+    for slot in range(half):
+        units[ROW_UNITS // 2 - 1 - slot] = BRANCHES[order[half - 1 - slot]]
+        units[ROW_UNITS // 2 + slot] = BRANCHES[order[half + slot]]
 
     for source in strips[::2]:
         strap(cell, source, base + BUS / 2, column_top)
@@ -221,7 +226,7 @@ def cascode_band(cell, base):
     y = base + BAND_DIFF_Y
     gate = bar_centre(y)
     bus = base + BUS / 2
-    output_y = y + UNIT_W + ENDCAP + 0.35 + TRACK / 2
+    output_y = y + CASCODE_W + ENDCAP + 0.35 + TRACK / 2
     bias = []
 
     # ISUM decoupling, four W 5 L 20 fingers
@@ -232,10 +237,10 @@ def cascode_band(cell, base):
 
     # cascodes, eight W 8 L 1 fingers each, sources down to their channel track, drains up
     for net, output in OUTPUTS.items():
-        strips = fingers(cell, x, y, 8, 8, 1)
+        strips = fingers(cell, x, y, 8, CASCODE_W, 1)
         gate_bar(cell, strips[0] + STRIP / 2, strips[-1] - STRIP / 2, y)
         for source in strips[::2]:
-            strap(cell, source, base + CHANNEL[net] - STRAP / 2, y + 8 - CUT_MARGIN)
+            strap(cell, source, base + CHANNEL[net] - STRAP / 2, y + CASCODE_W - CUT_MARGIN)
             via(cell, source, base + CHANNEL[net])
         for drain in strips[1::2]:
             poly_contact(cell, drain, gate)
@@ -249,7 +254,7 @@ def cascode_band(cell, base):
             label(cell, "ISUM", trunk_x("ISUM"), output_y)
         else:
             track(cell, strips[1] - STRAP / 2, strips[-2] + STRAP / 2, output_y)
-            label(cell, output, strips[1], y + 4)
+            label(cell, output, strips[1], y + CASCODE_W / 2)
         x = strips[-1] + STRIP / 2 + 1.5
 
     # bias diode, W 1 L 4, drain strapped down to its gate

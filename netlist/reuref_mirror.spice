@@ -2,51 +2,53 @@
 
 .subckt reuref_mirror VSS ISUM IBIAS IOUT0 IOUT1 IOUT2 IOUT3
 
-* main devices, eight W 16 L 8 units a branch (1024 um2) for 0.25% matching
-* Vdsat is 0.15 V at tt and 0.19 V at ff_hot, under the 0.24 to 0.32 V that the cascode bias leaves
-XMR0 sref ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMR1 sref ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMR2 sref ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMR3 sref ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMR4 sref ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMR5 sref ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMR6 sref ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMR7 sref ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XM00 s0 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XM01 s0 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XM02 s0 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XM03 s0 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XM04 s0 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XM05 s0 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XM06 s0 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XM07 s0 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XM10 s1 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XM11 s1 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XM12 s1 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XM13 s1 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XM14 s1 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XM15 s1 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XM16 s1 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XM17 s1 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XM20 s2 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XM21 s2 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XM22 s2 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XM23 s2 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XM24 s2 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XM25 s2 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XM26 s2 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XM27 s2 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XM30 s3 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XM31 s3 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XM32 s3 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XM33 s3 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XM34 s3 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XM35 s3 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XM36 s3 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XM37 s3 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* main devices, eight W 13 L 10 units a branch (1040 um2) for 0.25% matching
+* L 10 rather than 8 at about the same area lowers gm/Id from 10.6 to 8.6 /V at ff_hot, and with it the tail's
+* own channel noise. Vdsat is 0.16, 0.18 and 0.21 V at ss_cold, tt and ff_hot, under the 0.21, 0.24 and
+* 0.28 V that the cascode bias leaves with the tails at 0.5 V.
+XMR0 sref ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=13 L=10 ad=3.77 as=3.77 pd=26.58 ps=26.58
+XMR1 sref ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=13 L=10 ad=3.77 as=3.77 pd=26.58 ps=26.58
+XMR2 sref ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=13 L=10 ad=3.77 as=3.77 pd=26.58 ps=26.58
+XMR3 sref ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=13 L=10 ad=3.77 as=3.77 pd=26.58 ps=26.58
+XMR4 sref ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=13 L=10 ad=3.77 as=3.77 pd=26.58 ps=26.58
+XMR5 sref ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=13 L=10 ad=3.77 as=3.77 pd=26.58 ps=26.58
+XMR6 sref ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=13 L=10 ad=3.77 as=3.77 pd=26.58 ps=26.58
+XMR7 sref ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=13 L=10 ad=3.77 as=3.77 pd=26.58 ps=26.58
+XM00 s0 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=13 L=10 ad=3.77 as=3.77 pd=26.58 ps=26.58
+XM01 s0 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=13 L=10 ad=3.77 as=3.77 pd=26.58 ps=26.58
+XM02 s0 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=13 L=10 ad=3.77 as=3.77 pd=26.58 ps=26.58
+XM03 s0 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=13 L=10 ad=3.77 as=3.77 pd=26.58 ps=26.58
+XM04 s0 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=13 L=10 ad=3.77 as=3.77 pd=26.58 ps=26.58
+XM05 s0 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=13 L=10 ad=3.77 as=3.77 pd=26.58 ps=26.58
+XM06 s0 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=13 L=10 ad=3.77 as=3.77 pd=26.58 ps=26.58
+XM07 s0 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=13 L=10 ad=3.77 as=3.77 pd=26.58 ps=26.58
+XM10 s1 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=13 L=10 ad=3.77 as=3.77 pd=26.58 ps=26.58
+XM11 s1 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=13 L=10 ad=3.77 as=3.77 pd=26.58 ps=26.58
+XM12 s1 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=13 L=10 ad=3.77 as=3.77 pd=26.58 ps=26.58
+XM13 s1 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=13 L=10 ad=3.77 as=3.77 pd=26.58 ps=26.58
+XM14 s1 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=13 L=10 ad=3.77 as=3.77 pd=26.58 ps=26.58
+XM15 s1 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=13 L=10 ad=3.77 as=3.77 pd=26.58 ps=26.58
+XM16 s1 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=13 L=10 ad=3.77 as=3.77 pd=26.58 ps=26.58
+XM17 s1 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=13 L=10 ad=3.77 as=3.77 pd=26.58 ps=26.58
+XM20 s2 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=13 L=10 ad=3.77 as=3.77 pd=26.58 ps=26.58
+XM21 s2 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=13 L=10 ad=3.77 as=3.77 pd=26.58 ps=26.58
+XM22 s2 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=13 L=10 ad=3.77 as=3.77 pd=26.58 ps=26.58
+XM23 s2 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=13 L=10 ad=3.77 as=3.77 pd=26.58 ps=26.58
+XM24 s2 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=13 L=10 ad=3.77 as=3.77 pd=26.58 ps=26.58
+XM25 s2 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=13 L=10 ad=3.77 as=3.77 pd=26.58 ps=26.58
+XM26 s2 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=13 L=10 ad=3.77 as=3.77 pd=26.58 ps=26.58
+XM27 s2 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=13 L=10 ad=3.77 as=3.77 pd=26.58 ps=26.58
+XM30 s3 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=13 L=10 ad=3.77 as=3.77 pd=26.58 ps=26.58
+XM31 s3 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=13 L=10 ad=3.77 as=3.77 pd=26.58 ps=26.58
+XM32 s3 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=13 L=10 ad=3.77 as=3.77 pd=26.58 ps=26.58
+XM33 s3 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=13 L=10 ad=3.77 as=3.77 pd=26.58 ps=26.58
+XM34 s3 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=13 L=10 ad=3.77 as=3.77 pd=26.58 ps=26.58
+XM35 s3 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=13 L=10 ad=3.77 as=3.77 pd=26.58 ps=26.58
+XM36 s3 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=13 L=10 ad=3.77 as=3.77 pd=26.58 ps=26.58
+XM37 s3 ISUM VSS VSS sky130_fd_pr__nfet_01v8 W=13 L=10 ad=3.77 as=3.77 pd=26.58 ps=26.58
 * dummies at the row ends
-XMD0 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMD1 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMD0 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 W=13 L=10 ad=3.77 as=3.77 pd=26.58 ps=26.58
+XMD1 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 W=13 L=10 ad=3.77 as=3.77 pd=26.58 ps=26.58
 
 * cascodes in the low-voltage connection, the reference cascode's drain is the gate line
 * W 64 L 1 for output resistance, a tail moves under 0.1% between 0.5 and 1.2 V
