@@ -1,9 +1,8 @@
 import importlib.util
 from pathlib import Path
 
+import klayout.db as db
 import pytest
-
-db = pytest.importorskip("klayout.db")
 
 SCRIPT = Path(__file__).resolve().parents[1] / "layout/reuref_layout.py"
 
