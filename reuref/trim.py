@@ -139,7 +139,7 @@ vsupply vdd 0 dc {supply} {ramp}
 xdut vdd 0 iout0 iout1 iout2 iout3 trim0 trim1 trim2 trim3 pd reuref
 
 * trim pins at 0 or vdd through 1k, decoded from the code source
-* One source for the code lets one dc sweep walk the codes.
+* One source sets the code on all four pins.
 vcode code 0 dc 0
 btrim0 drive0 0 v = v(vdd) * (floor((v(code) + 0.5) / 1) - 2 * floor((v(code) + 0.5) / 2))
 btrim1 drive1 0 v = v(vdd) * (floor((v(code) + 0.5) / 2) - 2 * floor((v(code) + 0.5) / 4))
@@ -260,22 +260,26 @@ class Fixture:
         return self.tails(code=code).sum()
 
     def code_table(self):
-        """The four tails at every code, shaped (codes, branches), from one dc sweep of the code source."""
-        self.session.analysis(f"dc vcode 0 {CODES - 1} 1")
-        self._check_temperature()
-        codes = self.session.vector("v-sweep")
-        if len(codes) != CODES or np.any(np.abs(codes - np.arange(CODES)) > 1e-6):
-            raise SpiceError(f"the code sweep ran over {codes}")
-        return self._tails()
+        """The four tails at every code, shaped (codes, branches), one operating point a code."""
+        return np.array([self.tails(code=code) for code in range(CODES)])
 
     def sweep_temperature(self, start=COLD, stop=HOT, step=5.0):
-        """Tails against temperature, shaped (points, branches). The session's own temperature is kept."""
-        with self.session.sweeps_from_last_point():
-            self.session.analysis(f"dc temp {start:g} {stop:g} {step:g}")
-        temperatures = self.session.vector("temp-sweep")
-        if abs(temperatures[0] - start) > 1e-6 or abs(temperatures[-1] - stop) > 1e-6:
-            raise SpiceError(f"the sweep ran from {temperatures[0]:g} to {temperatures[-1]:g} C")
-        return temperatures, self._tails()
+        """Tails against temperature, shaped (points, branches), one operating point a temperature.
+
+        A dc sweep of temperature once found another operating point of the pnp at ss_cold, with
+        every tail 0.8% low, where an operating point from scratch found the usual one. The
+        session's own temperature is put back afterwards.
+        """
+        own = self.temperature
+        count = int(round((stop - start) / step)) + 1
+        temperatures = start + step * np.arange(count)
+        if count < 2 or abs(temperatures[-1] - stop) > 1e-6:
+            raise MeasureError(f"steps of {step:g} C do not lead from {start:g} to {stop:g} C")
+        try:
+            currents = np.array([self.tails(temperature=temperature) for temperature in temperatures])
+        finally:
+            self.set(temperature=own)
+        return temperatures, currents
 
     def transient(self, step, stop, largest=None):
         self.session.analysis(f"tran {step:g} {stop:g} 0 {largest or step:g}")

@@ -237,6 +237,13 @@ def test_fixture_temperature_sweep(fixture):
     assert fixture.tails() == pytest.approx(stand_in(9, hold=0.5), rel=1e-9)
 
 
+@pytest.mark.parametrize("start, stop, step", [(-20, 85, 10), (27, 27, 1), (85, -20, 7.5)])
+def test_fixture_temperature_sweep_needs_whole_steps(fixture, start, stop, step):
+    with pytest.raises(MeasureError, match="steps"):
+        fixture.sweep_temperature(start, stop, step)
+    assert fixture.tails() == pytest.approx(stand_in(0), rel=1e-9)
+
+
 def test_fixture_power_up(fixture):
     fixture.set(code=4)
     time, currents = fixture.transient(50e-9, 20e-6)
