@@ -42,29 +42,40 @@ XMsense kick NGATE VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=4
 * Released, it leaks at most 3.4e-5% of I_P (ff_hot), far under the 0.1% allowed.
 XMinject PBIAS kick VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* release timer, 1.4 MOhm at the minimum width and 2 pF, from run
-* ISUM goes about 4.3 us after PD falls at ss_cold, where the sum took 4.2 us to settle after a
+* release timer, 1.16 MOhm at the minimum width and 2 pF, from the supply down towards pdi
+* ISUM goes 4.1 to 4.4 us after PD falls at ss_cold, where the sum took 4.2 us to settle after a
 * power-up with PD high (code 0).
-XRtm0 run tm1 VSS sky130_fd_pr__res_high_po w=0.35 l=350
-XRtm1 tm1 tm2 VSS sky130_fd_pr__res_high_po w=0.35 l=350
-XRtm2 tm2 tm3 VSS sky130_fd_pr__res_high_po w=0.35 l=350
-XRtm3 tm3 tcap VSS sky130_fd_pr__res_high_po w=0.35 l=350
+* The timer node rests at VSS in operation, where gmin stepping pulls it too, so an operating point
+* never takes the Schmitt inverter through its hysteresis. A timer that charged up towards run
+* made ngspice's operating points fail and fall back on a transient at most temperatures.
+XRtm0 tcap tm1 VSS sky130_fd_pr__res_high_po w=0.35 l=290
+XRtm1 tm1 tm2 VSS sky130_fd_pr__res_high_po w=0.35 l=290
+XRtm2 tm2 tm3 VSS sky130_fd_pr__res_high_po w=0.35 l=290
+XRtm3 tm3 pdi VSS sky130_fd_pr__res_high_po w=0.35 l=290
 XCtm tcap VSS sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
-* timer reset, empties the 2 pF within 30 ns of PD rising (ss_cold)
-XMtrst tcap pdi VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* timer preset, fills the 2 pF from VDD, so hold clamps ISUM about 50 ns after PD rises (ss_cold)
+XMtset tcap run VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* kick, inverted for the timer
+XKp kickb kick VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XKn kickb kick VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * The timer also waits while the kick is armed. On a slow supply ramp the core starts late, and a
 * timer started by run alone let ISUM go as the core overshot (29% at ss_cold, 100 us ramp).
-XMtkick tcap kick VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMtkick tcap kickb VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-* timer Schmitt inverter, hold is high until the timer runs out
+* timer Schmitt inverter, done goes high once the timer has run down
 XTpa tpa tcap VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XTpb hold tcap tpa VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XTpf tpa hold VSS VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XTpb done tcap tpa VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XTpf tpa done VSS VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XTna tna tcap VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XTnb hold tcap tna VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XTnf tna hold VDD VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XTnb done tcap tna VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XTnf tna done VDD VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* hold, high until the timer has run down
+XHp hold done VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XHn hold done VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ISUM clamp, sinks the whole sum and the kick's peak, released last
 * W 2 holds ISUM under 0.14 V at the kick's peak. W 4 pulled the mirror's gates down so fast on
@@ -82,6 +93,7 @@ Cw_kick kick VSS 5f
 Cw_run run VSS 10f
 Cw_pdi pdi VSS 10f
 Cw_tcap tcap VSS 5f
+Cw_done done VSS 5f
 Cw_hold hold VSS 5f
 
 .ends reuref_startup
