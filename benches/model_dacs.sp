@@ -1,4 +1,4 @@
-reuref model: R1 and R2 DACs, and the tap string that shares the R2 node
+reuref model: R1 and R2 DACs
 .include "${header}"
 .include "${netlist}"
 
@@ -15,12 +15,8 @@ rtrim1 drive1 trim1 1k
 rtrim2 drive2 trim2 1k
 rtrim3 drive3 trim3 1k
 
-* DAC nodes held at the loop's own voltages
+* DAC nodes held at the core's and the pnp's own voltages
 xtrim vdd 0 nr1 nr2 trim0 trim1 trim2 trim3 reuref_trim
 vr1 nr1 0 dc ${r1_volts}
 vr2 nr2 0 dc ${r2_volts}
-
-* reuref_ctat with every PMOS off, so its NR2 port shows the tap string alone
-xctat vdd 0 vdd vdd vdd taps tapr tape reuref_ctat
-vtaps taps 0 dc ${r2_volts}
 .end

@@ -1,4 +1,4 @@
-reuref model: core, CTAT loop and the two shares of the sum
+reuref model: closed CTAT loop, for the sum's line regulation and noise
 .include "${header}"
 .include "${netlist}"
 
@@ -19,19 +19,16 @@ rtrim3 drive3 trim3 1k
 vpd pd_drive 0 dc 0
 rpd pd_drive pd 1k
 
-* core, DACs and CTAT loop, each DAC current read at its port
+* core, DACs and CTAT loop
 xstartup vdd 0 pd ngate pbias pcas cbias isum ibias reuref_startup
-xptat vdd 0 pbias pcas ngate core_r1 reuref_ptat
-vr1 core_r1 nr1 dc 0
+xptat vdd 0 pbias pcas ngate nr1 reuref_ptat
 xtrim vdd 0 nr1 nr2 trim0 trim1 trim2 trim3 reuref_trim
 xamp vdd 0 pbias pcas tapr tape cbias reuref_amp
-xctat vdd 0 pbias pcas cbias ctat_r2 tapr tape reuref_ctat
-vr2 ctat_r2 nr2 dc 0
+xctat vdd 0 pbias pcas cbias nr2 tapr tape reuref_ctat
 
 * the whole sum into the mirror's input and cascode-bias voltages
 xsum vdd 0 pbias pcas cbias isum ibias reuref_sum
 vsum isum 0 dc ${isum}
 vbias ibias 0 dc ${ibias}
 hsum noise_sum 0 vsum 1
-${shares}
 .end

@@ -127,7 +127,7 @@ The first tester model in the Icarus bench scheduled each change of the tails wi
 Shares of the sum measured apart read high
 ------------------------------------------
 
-The first model bench took a and b from two reuref_sum instances, each with the other share's copies switched off, and the model read 0.10 to 0.17% above the transistors at all three corners. Each instance then runs its cascode at half the current, which gives its copies more drain voltage, and the two shares added up to 0.14% more than one whole sum (tt, code 7). A third, whole reuref_sum now runs beside them, and a and b are scaled by the whole sum over their total at each temperature. The model agrees within -0.029 to +0.011% (run build/m-params).
+The first model bench took a and b from two reuref_sum instances, each with the other share's copies switched off, and the model read 0.10 to 0.17% above the transistors at all three corners. Each instance then runs its cascode at half the current, which gives its copies more drain voltage, and the two shares added up to 0.14% more than one whole sum (tt, code 7). A third, whole reuref_sum then ran beside them, and a and b were scaled by the whole sum over their total at each temperature, which made the agreement (-0.029 to +0.011%) little more than a check of the equations. That rescaling is gone: each share's instance now has its PCAS moved by a bench source until its copies' common drain sits where the whole sum's does, and the two shares add up to within 0.006% (tt) to 0.037% (ff_hot) of the whole, the rest being the leakage of the switched-off copies at 85 C (see the entries below).
 
 Logic's last output lost inside the test process
 ------------------------------------------------
@@ -138,3 +138,63 @@ Trim search that hung on a path with capitals
 ---------------------------------------------
 
 The first CI run on a clean clone in /tmp/tmp.CNrgmQaYqg hung in all three tails runs at the start of the logic's transient. ngspice lowercases the deck, the d_cosim model's sim_args included, so the .vvp was sought at /tmp/tmp.cnrgmqayqg/..., which does not exist. Icarus' shim then stops with both of its threads waiting, where it should report the missing file, and the run never ends. The runs in the project's own folder had passed only because its path holds no capitals. ngspice now works in the run folder during that transient and gets the bare file name, trim_search.vvp, and the bench refuses a name with capitals before it loads the deck. The d_cosim test runs in a folder named with capitals.
+
+Every dc-sweep point solved from scratch
+----------------------------------------
+
+A whole CI run took 28 minutes and 159 CPU-minutes on an 8-core machine, 83% of it in the trim bench. Its ngspice log showed dynamic gmin stepping at every point of every code and temperature sweep. In the HSPICE compatibility mode, which the kit's netlists are parsed in, ngspice 45 calls its full operating-point search at every dc-sweep point from the junction guess instead of starting from the last point, and in this circuit plain Newton from that guess never converges, so each point also spent 100 iterations before gmin stepping began. ``noopiter`` in the sign-off's ngspice options now sends every operating point straight to gmin stepping, with the same solutions to every printed digit (trim at tt, 1.62 V: 42 to 30 CPU-seconds). The trim and model benches' temperature sweeps now run in ngspice's own mode after the kit has been parsed in HSPICE mode (reuref/spice.py, ``Session.sweeps_from_last_point``), so each point starts from the one before, with the tolerance tightened to 1e-5 while they do. Their currents then lie within 2e-7 of a sweep from scratch, and the same run takes 17 CPU-seconds. The code sweeps stay in HSPICE mode, because the trim pins jump between codes and a continued point fails there too.
+
+False operating point of the sum deck at ff_hot
+-----------------------------------------------
+
+The first sum deck of the model handed the pass cascode's current to the pass units' gates through a current-controlled source. At ff_hot and -20 C ngspice found a state with CBIAS at -17.6 V, held by gate current, and the bench's amplifier check failed the run. CBIAS now comes from a real diode connection, the gates on the cascode's drain, with a level-shift source set from a first operating point at each temperature, and that deck has no such state.
+
+Pass units read high under a short cascode
+------------------------------------------
+
+With the pass units' gates on the drain of their L 0.5 cascode, that drain sat about 0.2 V above NR2, which lifted the pass units' drains by 9.3 mV and read b 0.042% high (tt). The level-shift source now puts the cascode's drain at NR2's voltage at every temperature.
+
+Slope factor that a quadratic did not fit
+-----------------------------------------
+
+n(T) from the core alone left -0.054 to +0.042% from a quadratic over -20 to 85 C, more than every other parameter. It is now a cubic, which leaves 0.007%.
+
+IBIAS released with ISUM
+------------------------
+
+The first power-down released IBIAS and ISUM together at the end of the timer. IBIAS charges the tail cascodes' gates from its 4 uA in about 1.5 us, so they rose after ISUM, ISUM overshot to 1.0 V and the tails reached 107 uA (ss_cold, code 15). IBIAS is now released with the core when PD falls, and it has settled before the timer lets ISUM go.
+
+ISUM clamp that jolted the tails on entry
+-----------------------------------------
+
+At W 4 the ISUM clamp pulled the mirror's gates down so fast when PD rose that their overlap dragged the main devices' drains, and the tails jumped by 20% for a few ns (ff_hot). At W 2 it still holds ISUM under 0.14 V at the kick's peak of about 100 uA, and the jump is gone.
+
+Leaky power-down logic
+----------------------
+
+With the Schmitt inverters at L 0.15 they leaked 13 and 27 nA in power-down at ff_hot, a large share of the 0.1 uA aimed at. Every logic device of the power-down path is now minimum width at L 0.5. The power-down current is 0.22 uA at ff_hot, about 107 nA of it the minimum-length trim pin buffers of reuref_trim, and 0.006 to 0.008 uA at tt and ss_cold (wake bench, schematic).
+
+Release timer started by PD alone
+---------------------------------
+
+On the 100 us supply ramp the core starts late, and a timer that ran from PD alone let ISUM go while the core overshot, 29% at ss_cold, code 0 (the start-up without power-down gave 4.6%). The timer now waits while the start-up kick is armed, and the overshoot is 1.8% there.
+
+Release timer that broke every operating point
+----------------------------------------------
+
+The first release timer charged its 2 pF up towards run through 1.4 MOhm into a Schmitt inverter. In a DC solution gmin stepping first pulls every node towards VSS, so the timer node had to pass the Schmitt inverter through its hysteresis on the way, and at that fold dynamic gmin stepping, true gmin stepping and source stepping all failed. ngspice then fell back on a transient operating point, short enough to leave ISUM partly clamped, at 2 to 9 of 38 operating points a model run (every tail up to 0.37% off at tt, transistor drift 53 against 24 ppm/C), and a trim run took three times as long. The timer now runs the other way: a PMOS presets it to VDD in power-down, it runs down through 1.16 MOhm towards pdi, and an inverter after the Schmitt inverter keeps hold's sense. In operation the timer node rests at VSS, where gmin stepping pulls it anyway, and no operating point falls back (model runs at all three corners). The wake and the overshoot are as before, 2.8 to 5.0 us and at most 0.66%.
+
+Wake read on the wrong integration steps
+----------------------------------------
+
+Gear integration at 100 ns steps smoothed the mirror's rise and read the wake 0.2 us early against a run at 10 ns steps (ss_cold, code 15), and plain trapezoidal steps rang by 3% from step to step after a wake at ff_hot, code 0, which read as a wake of 15 us. The wake bench integrates by the trapezoidal rule with a little damping (xmu 0.45), checked against runs at 10 ns steps.
+
+Plot numbers moved by the code search
+-------------------------------------
+
+With the code search in the noise deck, ``setplot noise1`` failed with "no such plot named noise1", because every reset of the search moves ngspice's plot numbers. The deck now reaches each spectrum as the plot before its totals.
+
+Mirror rows that cannot cancel a quadratic gradient
+---------------------------------------------------
+
+No row order that mirrors each branch's pair of units about the row's centre gives every branch the same sum of squared distances, so the redrawn mirror's rows are not mirrored pairs. The pattern came from a search over orders with every branch's first and second moments equal (doc/layout.rst).

@@ -94,10 +94,11 @@ class Parameters:
     corner: str
     supply: float
     code: int
-    n: np.ndarray                # n(T) at the chosen code, polynomial
+    n: np.ndarray                # n(T) at the chosen code, cubic
     n_code: np.ndarray           # n at 27 C, every code
     v_eb: np.ndarray             # V_EB(T) at the chosen code, polynomial, V
     v_eb_code: np.ndarray        # V_EB at 27 C, every code, V
+    offset: np.ndarray           # amplifier's input offset referred to NR2, V, polynomial
     r1_code: np.ndarray          # ohm at 27 C
     r1_tc: np.ndarray            # 1/C, 1/C^2
     r2_code: np.ndarray
@@ -130,7 +131,7 @@ class Parameters:
 
 
 SHAPES = {
-    "supply": (), "n": (3,), "n_code": (CODES,), "v_eb": (3,), "v_eb_code": (CODES,),
+    "supply": (), "n": (4,), "n_code": (CODES,), "v_eb": (3,), "v_eb_code": (CODES,), "offset": (3,),
     "r1_code": (CODES,), "r1_tc": (2,), "r2_code": (CODES,), "r2_tc": (2,), "taps": (), "taps_tc": (2,),
     "a": (3,), "b": (3,), "gain": (BRANCHES,), "gain_tc": (2,), "gain_out": (), "gm_over_i": (3,), "line": (3,),
     "noise_sum_pct": (), "noise_mirror_pct": (), "noise_branch_pct": (),
@@ -138,8 +139,9 @@ SHAPES = {
 
 # Flat names, as the model bench prints them and the parameters file holds them
 FLAT = {
-    "supply": ["supply_v"], "n": ["n_c0", "n_c1", "n_c2"], "n_code": [f"n_k{code:02d}" for code in range(CODES)],
+    "supply": ["supply_v"], "n": ["n_c0", "n_c1", "n_c2", "n_c3"], "n_code": [f"n_k{code:02d}" for code in range(CODES)],
     "v_eb": ["veb_v_c0", "veb_v_c1", "veb_v_c2"], "v_eb_code": [f"veb_v_k{code:02d}" for code in range(CODES)],
+    "offset": ["offset_v_c0", "offset_v_c1", "offset_v_c2"],
     "r1_code": [f"r1_ohm_k{code:02d}" for code in range(CODES)], "r1_tc": ["r1_tc1", "r1_tc2"],
     "r2_code": [f"r2_ohm_k{code:02d}" for code in range(CODES)], "r2_tc": ["r2_tc1", "r2_tc2"],
     "taps": ["taps_ohm"], "taps_tc": ["taps_tc1", "taps_tc2"],
@@ -246,7 +248,7 @@ class Die:
     ptat_ratio: float = 0.0      # a I_P scaled alike at every temperature
     ptat_offset: float = 0.0     # an offset voltage beside n V_T ln(K), its share at 27 C
     ctat_ratio: float = 0.0
-    ctat_offset: float = 0.0     # an offset voltage beside V_EB, its share at 27 C
+    ctat_offset: float = 0.0     # an offset voltage beside V_EB at NR2, its share at 27 C
     common: float = 0.0          # every tail alike
     branch: np.ndarray = field(default_factory=lambda: np.zeros(BRANCHES))   # each tail's own, at 27 C
 
@@ -270,21 +272,30 @@ def slope_and_v_eb(parameters, temperature, code):
     return n, v_eb
 
 
+def r2_voltage(parameters, temperature, code=None):
+    """V_EB and the amplifier's offset at NR2, which the CTAT loop puts across R2."""
+    code = parameters.code if code is None else code
+    _, v_eb = slope_and_v_eb(parameters, temperature, code)
+    return v_eb + polynomial(parameters.offset, temperature)
+
+
 def core_currents(parameters, temperature, code=None, die=None):
     """I_P and I_C at the corner's supply, with a die's mismatch."""
     code = parameters.code if code is None else code
     die = die or Die()
     r1, r2 = resistances(parameters, temperature, code)
-    n, v_eb = slope_and_v_eb(parameters, temperature, code)
+    n, _ = slope_and_v_eb(parameters, temperature, code)
+    v_r2 = r2_voltage(parameters, temperature, code)
     i_p = ptat_current(n, temperature, r1)
-    i_c = ctat_current(v_eb, r2)
+    i_c = ctat_current(v_r2, r2)
 
     # an offset voltage keeps its 27 C size, so its share goes as 1 / V
-    room_n, room_v_eb = slope_and_v_eb(parameters, ROOM, code)
+    room_n, _ = slope_and_v_eb(parameters, ROOM, code)
+    room_v_r2 = r2_voltage(parameters, ROOM, code)
     v_r1 = n * thermal_voltage(temperature)
     room_v_r1 = room_n * thermal_voltage(ROOM)
     i_p = i_p * (1 + die.ptat_ratio) * (1 + die.ptat_offset * room_v_r1 / v_r1)
-    i_c = i_c * (1 + die.ctat_ratio) * (1 + die.ctat_offset * room_v_eb / v_eb)
+    i_c = i_c * (1 + die.ctat_ratio) * (1 + die.ctat_offset * room_v_r2 / v_r2)
     return i_p, i_c
 
 
@@ -340,6 +351,19 @@ def difference_extremes(model, transistors):
     """Largest positive and most negative difference of each branch over the sweep, in %."""
     differences = difference_pct(model, transistors).reshape(-1, BRANCHES)
     return differences.max(axis=0), differences.min(axis=0)
+
+
+def worst_drift_ppm(temperatures, currents):
+    """Box-method drift of the worst branch over one sweep shaped (points, branches), in ppm/C."""
+    currents = _finite(currents, "branch currents")
+    if currents.ndim != 2 or currents.shape[1] != BRANCHES:
+        raise ModelError(f"currents of shape {currents.shape} are not {BRANCHES} branches over a sweep")
+    if np.any(currents <= 0):
+        raise ModelError("a branch current is not positive")
+    try:
+        return float(np.max(trim.drift_ppm(temperatures, currents)))
+    except trim.MeasureError as error:
+        raise ModelError(str(error)) from None
 
 
 # Mismatch from the contributors of the untrimmed tail

@@ -14,8 +14,8 @@ V_T_27 = 0.025864925786
 
 def flat(**changes):
     """A corner with round numbers and no temperature, supply or code dependence."""
-    values = dict(corner="tt", supply=1.8, code=8, n=[1.2, 0, 0], n_code=[1.2] * 16, v_eb=[0.7, 0, 0],
-                  v_eb_code=[0.7] * 16, r1_code=[6000.0] * 16, r1_tc=[0, 0], r2_code=[35000.0] * 16, r2_tc=[0, 0],
+    values = dict(corner="tt", supply=1.8, code=8, n=[1.2, 0, 0, 0], n_code=[1.2] * 16, v_eb=[0.7, 0, 0],
+                  v_eb_code=[0.7] * 16, offset=[0, 0, 0], r1_code=[6000.0] * 16, r1_tc=[0, 0], r2_code=[35000.0] * 16, r2_tc=[0, 0],
                   taps=1e15, taps_tc=[0, 0], a=[2.5, 0, 0], b=[1.1, 0, 0], gain=[1.0] * 4, gain_tc=[0, 0],
                   gain_out=0.0, gm_over_i=[10.0, 0, 0], line=[0, 0, 0], noise_sum_pct=0.04, noise_mirror_pct=0.09,
                   noise_branch_pct=0.1)
@@ -74,6 +74,20 @@ def test_tails_follow_temperature():
     assert model.tails(parameters, 85.0)[0] == pytest.approx(expected, rel=1e-9)
 
 
+def test_tails_take_the_amplifier_offset_at_nr2():
+    parameters = flat(offset=[1e-3, 2e-5, 0], v_eb=[0.7, -2e-3, 0])
+    assert model.tails(parameters, 27.0)[0] == pytest.approx(2.5 * I_P + 1.1 * 0.701 / 35000, rel=1e-9)
+    expected = 2.5 * I_P * 358.15 / 300.15 + 1.1 * (0.7 - 0.116 + 1e-3 + 2e-5 * 58) / 35000
+    assert model.tails(parameters, 85.0)[0] == pytest.approx(expected, rel=1e-9)
+    assert model.r2_voltage(parameters, 85.0) == pytest.approx(0.7 - 0.116 + 1e-3 + 2e-5 * 58, rel=1e-12)
+
+
+def test_n_is_a_cubic():
+    parameters = flat(n=[1.2, 0, 0, 1e-8])
+    assert model.tails(parameters, 85.0)[0] == pytest.approx(
+        2.5 * I_P * (1 + 1e-8 * 58**3 / 1.2) * 358.15 / 300.15 + 1.1 * I_C, rel=1e-9)
+
+
 def test_tails_follow_code():
     parameters = flat(r1_code=6000 * 16 / (8 + np.arange(16.0)), r2_code=35000 * 16 / (8 + np.arange(16.0)),
                       v_eb_code=0.7 + 1e-3 * (np.arange(16.0) - 8))
@@ -103,6 +117,10 @@ def test_die_shifts():
         base_p * (1 + 0.01 * 300.15 / 358.15) + base_c, rel=1e-9)
     assert model.tails(parameters, 85.0, die=Die(ctat_offset=0.01))[0] == pytest.approx(
         base_p + base_c * (1 + 0.01 * 0.7 / 0.584), rel=1e-9)
+    # beside the amplifier's own offset, the die's share is of V_EB plus that offset
+    shifted = flat(v_eb=[0.7, -2e-3, 0], offset=[0.01, 0, 0])
+    assert model.tails(shifted, 85.0, die=Die(ctat_offset=0.01))[0] == pytest.approx(
+        base_p + 1.1 * 0.594 / 35000 * (1 + 0.01 * 0.71 / 0.594), rel=1e-9)
     own = model.tails(parameters, 85.0, die=Die(branch=np.array([0.01, 0, 0, -0.01])))
     assert own / model.tails(parameters, 85.0) == pytest.approx([1 + 0.01 * 7.1 / 10, 1, 1, 1 - 0.01 * 7.1 / 10], rel=1e-9)
 
@@ -138,6 +156,42 @@ def test_difference_is_taken_against_the_transistors():
 def test_difference_refuses_bad_input(model_currents, transistors):
     with pytest.raises(ModelError):
         model.difference_pct(model_currents, transistors)
+
+
+SWEEP = np.arange(-20.0, 86.0, 5.0)
+
+
+def test_worst_drift_known_answer():
+    # 50 uA rising by 1 uA over the range: 1 uA / (50.5 uA x 105 C)
+    rising = 50e-6 + 1e-6 * (SWEEP + 20) / 105
+    currents = np.column_stack([rising, np.full(len(SWEEP), 50e-6), np.full(len(SWEEP), 50e-6), np.full(len(SWEEP), 50e-6)])
+    assert model.worst_drift_ppm(SWEEP, currents) == pytest.approx(1 / (50.5 * 105) * 1e6, rel=1e-9)
+    # a bow counts by its span, 52 uA at 30 C down to 50 uA at 85 C, not by its ends
+    bowed = 50e-6 + 2e-6 * (1 - ((SWEEP - 30) / 55) ** 2)
+    assert model.worst_drift_ppm(SWEEP, np.column_stack([bowed] * 4)) == pytest.approx(
+        2e-6 / (bowed.mean() * 105) * 1e6, rel=1e-9)
+
+
+def test_worst_drift_takes_the_worst_tail_in_either_order():
+    small = 50e-6 * (1 + 1e-3 * (SWEEP + 20) / 105)
+    large = 50e-6 * (1 - 2e-3 * (SWEEP + 20) / 105)
+    flat_tail = np.full(len(SWEEP), 50e-6)
+    for order in ([small, large, flat_tail, flat_tail], [large, small, flat_tail, flat_tail], [flat_tail, flat_tail, small, large]):
+        assert model.worst_drift_ppm(SWEEP, np.column_stack(order)) == pytest.approx(
+            (large.max() - large.min()) / (large.mean() * 105) * 1e6, rel=1e-9)
+
+
+@pytest.mark.parametrize("temperatures, currents", [
+    (SWEEP, np.full((len(SWEEP), 3), 50e-6)),
+    (SWEEP[:-1], np.full((len(SWEEP), 4), 50e-6)),
+    (SWEEP[2:], np.full((len(SWEEP) - 2, 4), 50e-6)),
+    (SWEEP, np.where(np.arange(len(SWEEP))[:, None] == 3, np.nan, np.full((len(SWEEP), 4), 50e-6))),
+    (SWEEP, np.zeros((len(SWEEP), 4))),
+    (SWEEP, "garbled"),
+])
+def test_worst_drift_refuses_bad_input(temperatures, currents):
+    with pytest.raises(ModelError):
+        model.worst_drift_ppm(temperatures, currents)
 
 
 # Mismatch
