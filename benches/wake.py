@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from reuref import figures, wake
 
 # the 20 us power-down, drawn in the datasheet
-CURVE_CASE = 4
+CURVE_CASE = 5
 
 
 def main(run):

@@ -3,7 +3,7 @@
 .subckt reuref_startup VDD VSS PD NGATE PBIAS PCAS CBIAS ISUM IBIAS
 
 * PD input, Schmitt inverter, run is high in operation
-* Every logic device here is minimum width at L 0.5. At L 0.15 the two Schmitt inverters leaked
+* The logic devices run at L 0.5. At L 0.15 the two Schmitt inverters leaked
 * 13 and 27 nA in power-down at ff_hot.
 XSpa spa PD VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XSpb run PD spa VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -17,14 +17,16 @@ XIpn pdi run VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1
 XIpp pdi run VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * gate line clamps to VDD, released at once
-* W 1 L 0.5 pulls its line to VDD within 0.4 us at ss_cold, and leaks 15 fA when off at ff_hot
-XCLpb PBIAS run VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCLpc PCAS run VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCLcb CBIAS run VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* W 0.42 L 4 takes PBIAS to VDD within 5 us at ss_cold. They are slow on purpose, so that a PD
+* pulse too short to preset the release timer cannot take the core down (at W 1 L 0.5 a 15 ns
+* pulse did, and the tails rose twice).
+XCLpb PBIAS run VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XCLpc PCAS run VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XCLcb CBIAS run VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * core gate to VSS, so the start-up finds NGATE low on release
-* minimum width at L 1, since the core's diode also pulls NGATE down, 3 pA when off at ff_hot
-XCLng NGATE pdi VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* minimum width at L 4, slow like the line clamps, and NGATE is at VSS 0.5 us after PD rises (ss_cold)
+XCLng NGATE pdi VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * kick pull-up, cut in power-down
 * XMcut is minimum size and still far stronger than the L 20 device it feeds
@@ -54,8 +56,10 @@ XRtm2 tm2 tm3 VSS sky130_fd_pr__res_high_po w=0.35 l=290
 XRtm3 tm3 pdi VSS sky130_fd_pr__res_high_po w=0.35 l=290
 XCtm tcap VSS sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
-* timer preset, fills the 2 pF from VDD, so hold clamps ISUM about 50 ns after PD rises (ss_cold)
-XMtset tcap run VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* timer preset, fills the 2 pF from VDD in about 10 ns
+* At W 1 a 50 ns PD pulse took the core down with the timer half preset, and the tails rose
+* twice (ss_cold, code 15).
+XMtset tcap run VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * kick, inverted for the timer
 XKp kickb kick VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -73,9 +77,15 @@ XTna tna tcap VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=
 XTnb done tcap tna VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XTnf tna done VDD VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* hold, high until the timer has run down
-XHp hold done VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XHn hold done VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* hold, high in power-down, while the kick is armed and until the timer has run down
+* A NAND of run, kickb and done, so that hold rises the moment PD rises or the core is disarmed,
+* whatever the timer's state.
+XHpr hold run VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XHpk hold kickb VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XHpd hold done VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XHnr hold run hn1 VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.5 ad=0.365 as=0.365 pd=3.1 ps=3.1
+XHnk hn1 kickb hn2 VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.5 ad=0.365 as=0.365 pd=3.1 ps=3.1
+XHnd hn2 done VSS VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.5 ad=0.365 as=0.365 pd=3.1 ps=3.1
 
 * ISUM clamp, sinks the whole sum and the kick's peak, released last
 * W 2 holds ISUM under 0.14 V at the kick's peak. W 4 pulled the mirror's gates down so fast on

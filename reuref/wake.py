@@ -12,7 +12,16 @@ from reuref.figures import FigureError
 TOLERANCE = 0.01
 
 # PD lengths of the bench, in the order they are applied after the power-up case
-PULSES = 5
+PULSES = 6
+
+# A rise is counted when a tail goes from under the first share of its final value to over the
+# second, so a tail that dips briefly and recovers, or a small bump before the release, is not one.
+RISE_FROM = 0.10
+RISE_TO = 0.25
+
+# held node in the leakage windows, V
+HELD = {"leak_low": 0.5, "leak_high": 1.2}
+HELD_TOLERANCE = 1e-3
 
 # A wake window ends this long before the next PD pulse rises, so that the pulse's own edge is
 # never read as the end of the wake.
@@ -87,6 +96,22 @@ def overshoot_pct(time, current, start, stop, final):
     return max(0.0, float((np.max(window_current) - final) / final * 100))
 
 
+def rises(time, current, start, stop, final, low=RISE_FROM, high=RISE_TO):
+    """How many times the current rises from under low * final to over high * final between start and stop."""
+    _check_final(final)
+    if not 0 < low < high < 1:
+        raise FigureError(f"a rise needs 0 < {low:g} < {high:g} < 1")
+    _, window_current = _window(time, current, start, stop)
+    count, armed = 0, False
+    for value in window_current / final:
+        if value < low:
+            armed = True
+        elif value > high and armed:
+            count += 1
+            armed = False
+    return count
+
+
 def _length_label(seconds):
     if seconds < 1e-6:
         return f"PD held {seconds * 1e9:.0f} ns"
@@ -128,6 +153,15 @@ def check_pd(time, pd, vdd, cases):
             raise FigureError(f"PD is not low at {low:g} s, in the wake after {case.label}")
 
 
+def check_held(time, held, times):
+    """Fail unless the held node sits at its voltage through each leakage window."""
+    for window, volts in HELD.items():
+        window_time, window_held = _window(time, held, times[f"{window}_from"], times[f"{window}_to"])
+        if np.max(np.abs(window_held - volts)) > HELD_TOLERANCE:
+            raise FigureError(f"the tails' node is at {window_held.min():g} to {window_held.max():g} V in the "
+                              f"{window} window, not {volts:g} V")
+
+
 def analyse(table, times):
     """Every figure of the bench as (name, value, note), and the cases they were read in."""
     time = figures.column(table, "time")
@@ -136,6 +170,7 @@ def analyse(table, times):
     if abs(time[-1] - times["stop"]) > 1e-3 * times["stop"]:
         raise FigureError(f"the run ends at {time[-1]:g} s, the timeline at {times['stop']:g} s")
     check_pd(time, figures.column(table, "v(pd)"), figures.column(table, "v(vdd)"), cases)
+    check_held(time, figures.column(table, "v(held)"), times)
 
     # final values at the end of the run, well after the last wake
     finals = [figures.mean_over(time, tail, time[-1] - FINAL_WINDOW, time[-1]) for tail in tails]
@@ -150,6 +185,9 @@ def analyse(table, times):
         for branch, (tail, final) in enumerate(zip(tails, finals)):
             results.append(("wake_overshoot_pct", overshoot_pct(time, tail, case.fall, case.end, final),
                             f"tail {branch}, after {case.label}"))
+    for case in cases:
+        count = max(rises(time, tail, case.fall, case.end, final) for tail, final in zip(tails, finals))
+        results.append(("wake_rises", count, f"after {case.label}"))
 
     # power-down: supply current and tail leakage, the outputs included in the supply current
     longest = cases[-1]

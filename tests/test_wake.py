@@ -16,6 +16,10 @@ FINALS = [50 * UA, 50.5 * UA, 49.5 * UA, 51 * UA]
 TAU = 80e-9
 SUPPLY_RUNNING = 200 * UA
 SUPPLY_DOWN = 20e-9
+# supply in the 0.5 V window, so that reading the wrong window shows
+SUPPLY_DOWN_EARLY = 60e-9
+# the power-up case settles 0.8% above the finals at the end of the run, inside the 1% band
+FIRST_SETTLES_AT = 1.008
 LEAK_LOW = [1e-10, -2e-10, 3e-10, 4e-10]
 LEAK_HIGH = [5e-10, 6e-10, -7e-10, 8e-10]
 
@@ -31,10 +35,13 @@ def synthetic_run(times, delays, stuck=None):
     stuck = (case, branch) stays off through that case's window.
     """
     cases = wake.read_cases(times)
-    time = np.arange(0, times["stop"] + 5e-9, 10e-9)
+    time = np.unique(np.concatenate([np.arange(0, times["stop"] + 5e-9, 10e-9),
+                                     [case.fall for case in cases], [case.pd_from for case in cases[1:]], [times["stop"]],
+                                     [times[f"{window}_{end}"] for window in ("leak_low", "leak_high") for end in ("from", "to")]]))
     vdd = np.full_like(time, 1.8)
     pd = np.zeros_like(time)
     supply = np.full_like(time, SUPPLY_RUNNING)
+    held = np.full_like(time, 0.85)
     tails = [np.zeros_like(time) for _ in FINALS]
 
     for index, case in enumerate(cases):
@@ -43,25 +50,28 @@ def synthetic_run(times, delays, stuck=None):
         following = cases[index + 1].pd_from if index + 1 < len(cases) else times["stop"] + 1e-9
         after = (time >= case.fall) & (time < following)
         start = case.fall + delays[index]
+        settles = FIRST_SETTLES_AT if index == 0 else 1.0
         for branch, final in enumerate(FINALS):
-            rising = final * (1 - np.exp(-np.clip(time - start, 0, None) / TAU))
+            rising = settles * final * (1 - np.exp(-np.clip(time - start, 0, None) / TAU))
             if stuck == (index, branch):
                 rising = np.zeros_like(time)
             tails[branch][after] = rising[after]
     tails = [np.where(time >= times["stop"] - 1e-9, final, tail) for final, tail in zip(FINALS, tails)]
 
-    for window, leaks in (("leak_low", LEAK_LOW), ("leak_high", LEAK_HIGH)):
+    for window, leaks, volts, down in (("leak_low", LEAK_LOW, 0.5, SUPPLY_DOWN_EARLY), ("leak_high", LEAK_HIGH, 1.2, SUPPLY_DOWN)):
         inside = (time >= times[f"{window}_from"] - 1e-9) & (time <= times[f"{window}_to"] + 1e-9)
         for branch, leak in enumerate(leaks):
             tails[branch][inside] = leak
+        held[(time >= times[f"{window}_from"] - 1e-6) & (time <= times[f"{window}_to"] + 0.4e-6)] = volts
+        supply[inside] = down
 
-    table = {"time": time, "v(vdd)": vdd, "v(pd)": pd, "i(vsupply)": -supply}
+    table = {"time": time, "v(vdd)": vdd, "v(pd)": pd, "v(held)": held, "i(vsupply)": -supply}
     for branch, tail in enumerate(tails):
         table[f"i(vhold{branch})"] = -tail
     return table
 
 
-DELAYS = [4.0e-6, 3.1e-6, 3.2e-6, 3.3e-6, 3.4e-6, 3.5e-6]
+DELAYS = [4.0e-6, 3.0e-6, 3.1e-6, 3.2e-6, 3.3e-6, 3.4e-6, 3.5e-6]
 
 
 def figure_values(results, name):
@@ -172,15 +182,80 @@ def test_overshoot_of_a_tail_that_never_started_fails():
         wake.overshoot_pct(time, np.zeros_like(time), 0.0, 10e-6, 1e-9)
 
 
+# rises
+
+def rise_signal(levels):
+    """A tail stepping through levels, as shares of 50 uA, one level a microsecond."""
+    time = np.linspace(0, len(levels) * 1e-6, len(levels) * 100 + 1)
+    index = np.minimum((time / 1e-6).astype(int), len(levels) - 1)
+    return time, np.array(levels, dtype=float)[index] * 50 * UA
+
+
+@pytest.mark.parametrize("levels, expected", [
+    ([0, 0.5, 1, 1], 1),
+    ([0, 0.4, 0, 1], 2),
+    ([1, 0.05, 1, 1], 1),
+    ([0, 0.11, 0, 1], 1),
+    ([1, 0.8, 1, 1], 0),
+    ([0, 0, 0, 0], 0),
+    ([0, 1, 0.05, 1, 0.05, 1], 3),
+])
+def test_rises_known_answers(levels, expected):
+    time, current = rise_signal(levels)
+    assert wake.rises(time, current, 0.0, time[-1], 50 * UA) == expected
+
+
+def test_rises_look_only_inside_their_window():
+    time, current = rise_signal([0, 0.4, 0, 1, 0, 1])
+    assert wake.rises(time, current, 2.5e-6, time[-1], 50 * UA) == 2
+    assert wake.rises(time, current, 0.0, 3.5e-6, 50 * UA) == 2
+
+
+@pytest.mark.parametrize("low, high", [(0.25, 0.1), (0.0, 0.25), (0.1, 1.0)])
+def test_rises_need_ordered_thresholds(low, high):
+    time, current = rise_signal([0, 1])
+    with pytest.raises(FigureError):
+        wake.rises(time, current, 0.0, time[-1], 50 * UA, low, high)
+
+
+def test_rises_of_garbled_data_fail():
+    time, current = rise_signal([0, 1, 1])
+    current[30] = np.nan
+    with pytest.raises(FigureError):
+        wake.rises(time, current, 0.0, time[-1], 50 * UA)
+
+
+def test_a_double_rise_is_counted_in_its_case_for_either_tail():
+    times = timeline()
+    cases = wake.read_cases(times)
+    for branch, case_index in ((1, 2), (0, 3)):
+        table = synthetic_run(times, DELAYS)
+        case = cases[case_index]
+        bump = (table["time"] > case.fall + 0.5e-6) & (table["time"] < case.fall + 1.0e-6)
+        table[f"i(vhold{branch})"][bump] = -0.4 * FINALS[branch]
+        counts = figure_values(wake.analyse(table, times)[0], "wake_rises")
+        assert counts == [2 if index == case_index else 1 for index in range(7)]
+
+
+# held node
+
+def test_held_node_off_its_voltage_in_a_leakage_window_fails():
+    times = timeline()
+    table = synthetic_run(times, DELAYS)
+    table["v(held)"][(table["time"] >= times["leak_high_from"]) & (table["time"] <= times["leak_high_to"])] = 0.5
+    with pytest.raises(FigureError, match="leak_high"):
+        wake.analyse(table, times)
+
+
 # timeline
 
 def test_cases_from_the_timeline():
     cases = wake.read_cases(timeline())
-    assert [case.label for case in cases] == ["power-up with PD high", "PD held 50 ns", "PD held 200 ns",
+    assert [case.label for case in cases] == ["power-up with PD high", "PD held 15 ns", "PD held 50 ns", "PD held 200 ns",
                                               "PD held 2 us", "PD held 20 us", "PD held 100 us"]
     assert cases[0].pd_from == 0.0 and cases[0].fall == pytest.approx(7e-6)
     assert cases[0].end == pytest.approx(22e-6 - wake.EDGE_GUARD, abs=1e-12)
-    assert cases[5].fall == pytest.approx(204.25e-6) and cases[5].end == pytest.approx(224.25e-6)
+    assert cases[6].fall == pytest.approx(219.265e-6) and cases[6].end == pytest.approx(239.265e-6)
 
 
 @pytest.mark.parametrize("name", ["wake_times_missing.txt", "wake_times_unordered.txt"])
@@ -199,7 +274,7 @@ def test_timeline_without_a_leakage_window_fails():
 def test_leakage_read_outside_power_down_fails():
     times = timeline()
     table = synthetic_run(times, DELAYS)
-    times["leak_high_from"], times["leak_high_to"] = times["fall5"] + 1e-6, times["fall5"] + 2e-6
+    times["leak_high_from"], times["leak_high_to"] = times["fall6"] + 1e-6, times["fall6"] + 2e-6
     with pytest.raises(FigureError):
         wake.analyse(table, times)
 
@@ -240,9 +315,13 @@ def test_figures_of_a_run():
 
     # the latest tail sets each case's wake, and the slowest final settles last
     wakes = figure_values(results, "wake_us")
-    expected = [(delay + TAU * math.log(100)) * 1e6 for delay in DELAYS]
-    assert wakes == pytest.approx(expected, rel=1e-3)
-    assert figure_values(results, "wake_overshoot_pct") == pytest.approx([0.0] * 24, abs=1e-9)
+    # the power-up case settles 0.8% high, so against the run's own finals it enters the band sooner
+    first = DELAYS[0] + TAU * math.log(FIRST_SETTLES_AT / (FIRST_SETTLES_AT - 0.99))
+    expected = [first] + [delay + TAU * math.log(100) for delay in DELAYS[1:]]
+    assert wakes == pytest.approx([value * 1e6 for value in expected], rel=1e-3)
+    overshoots = [(FIRST_SETTLES_AT - 1) * 100] * 4 + [0.0] * 24
+    assert figure_values(results, "wake_overshoot_pct") == pytest.approx(overshoots, abs=1e-9)
+    assert figure_values(results, "wake_rises") == [1] * 7
 
     assert figure_values(results, "pd_current_ua") == pytest.approx([(SUPPLY_DOWN + sum(LEAK_HIGH)) * 1e6], rel=1e-6)
     leaks = figure_values(results, "pd_tail_leakage_na")
@@ -262,7 +341,7 @@ def test_overshoot_is_read_after_the_falling_edge_for_each_tail():
     overshoots = figure_values(results, "wake_overshoot_pct")
     assert overshoots[3 * 4 + 1] == pytest.approx(10, rel=1e-6)
     assert overshoots[3 * 4 + 0] == pytest.approx(0, abs=1e-9)
-    assert sum(overshoots) == pytest.approx(10, rel=1e-6)
+    assert sum(overshoots[4:]) == pytest.approx(10, rel=1e-6)
 
 
 def test_a_tail_stuck_in_one_case_fails_that_wake():
@@ -293,7 +372,7 @@ def test_curve_starts_before_the_falling_edge():
     times = timeline()
     table = synthetic_run(times, DELAYS)
     cases = wake.read_cases(times)
-    curve = wake.curve(table, cases[4])
+    curve = wake.curve(table, cases[5])
     assert curve[0, 0] == pytest.approx(-1e-6, abs=1e-8)
     assert curve[-1, 0] == pytest.approx(10e-6, abs=1e-8)
     assert curve[0, 1] == pytest.approx(1.8) and curve[-1, 1] == 0.0
@@ -319,7 +398,7 @@ def test_post_script_prints_every_figure(tmp_path):
     done = run_post(tmp_path)
     assert done.returncode == 0, done.stderr
     names = [line.split(" = ")[0] for line in done.stdout.splitlines()]
-    assert names.count("wake_us") == 6 and names.count("wake_overshoot_pct") == 24
+    assert names.count("wake_us") == 7 and names.count("wake_overshoot_pct") == 28 and names.count("wake_rises") == 7
     assert names.count("pd_current_ua") == 1 and names.count("pd_tail_leakage_na") == 8
     assert (tmp_path / "wake_curve.txt").exists()
 
