@@ -110,12 +110,12 @@ GROUPS = [
 
     # DACs at code 8: base leg, bit 3 leg and series resistor of each
     Group("r1_base", "xtrim", "reuref_trim", r"xr1b[0-4]", 5, "value"),
-    Group("r1_bit3", "xtrim", "reuref_trim", r"xr1s3", 1, "value"),
+    Group("r1_bit3", "xtrim", "reuref_trim", r"xr1s3[a-d]", 4, "value"),
     Group("r1_series", "xtrim", "reuref_trim", r"xrs1", 1, "value"),
     Group("r1_base_switch", "xtrim", "reuref_trim", r"xs1b", 1, "gate"),
     Group("r1_bit3_switch", "xtrim", "reuref_trim", r"xs1s3", 1, "gate"),
     Group("r2_base", "xtrim", "reuref_trim", r"xr2b[0-4]", 5, "value"),
-    Group("r2_bit3", "xtrim", "reuref_trim", r"xr2s3", 1, "value"),
+    Group("r2_bit3", "xtrim", "reuref_trim", r"xr2s3[a-d]", 4, "value"),
     Group("r2_series", "xtrim", "reuref_trim", r"xrs2", 1, "value"),
     Group("r2_base_switch", "xtrim", "reuref_trim", r"xs2b", 1, "gate"),
     Group("r2_bit3_switch", "xtrim", "reuref_trim", r"xs2s3", 1, "gate"),

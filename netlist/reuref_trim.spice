@@ -27,7 +27,13 @@ XR1b1 r1top r1b VSS sky130_fd_pr__res_high_po w=1 l=118.9
 XR1b2 r1top r1b VSS sky130_fd_pr__res_high_po w=1 l=118.9
 XR1b3 r1top r1b VSS sky130_fd_pr__res_high_po w=1 l=118.9
 XR1b4 r1top r1b VSS sky130_fd_pr__res_high_po w=1 l=118.9
-XR1s3 r1top r1s3 VSS sky130_fd_pr__res_high_po w=1 l=112
+* bit 3 leg, two strings of two units in parallel, one unit's conductance at four times its area
+* A single unit's mismatch, eight times over in the step from code 7 to 8, took that step past
+* 2.2% in one die of the mismatch run.
+XR1s3a r1top r1s3m1 VSS sky130_fd_pr__res_high_po w=1 l=112
+XR1s3b r1s3m1 r1s3 VSS sky130_fd_pr__res_high_po w=1 l=112
+XR1s3c r1top r1s3m2 VSS sky130_fd_pr__res_high_po w=1 l=112
+XR1s3d r1s3m2 r1s3 VSS sky130_fd_pr__res_high_po w=1 l=112
 XR1s2a r1top r1s2m VSS sky130_fd_pr__res_high_po w=1 l=112
 XR1s2b r1s2m r1s2 VSS sky130_fd_pr__res_high_po w=1 l=112
 XR1s1a r1top r1s1m1 VSS sky130_fd_pr__res_high_po w=1 l=112
@@ -62,7 +68,11 @@ XR2b1 r2top r2b VSS sky130_fd_pr__res_high_po w=0.69 l=416.5
 XR2b2 r2top r2b VSS sky130_fd_pr__res_high_po w=0.69 l=416.5
 XR2b3 r2top r2b VSS sky130_fd_pr__res_high_po w=0.69 l=416.5
 XR2b4 r2top r2b VSS sky130_fd_pr__res_high_po w=0.69 l=416.5
-XR2s3 r2top r2s3 VSS sky130_fd_pr__res_high_po w=0.69 l=409.2
+* bit 3 leg, two strings of two units in parallel, as for R1
+XR2s3a r2top r2s3m1 VSS sky130_fd_pr__res_high_po w=0.69 l=409.2
+XR2s3b r2s3m1 r2s3 VSS sky130_fd_pr__res_high_po w=0.69 l=409.2
+XR2s3c r2top r2s3m2 VSS sky130_fd_pr__res_high_po w=0.69 l=409.2
+XR2s3d r2s3m2 r2s3 VSS sky130_fd_pr__res_high_po w=0.69 l=409.2
 XR2s2a r2top r2s2m VSS sky130_fd_pr__res_high_po w=0.69 l=409.2
 XR2s2b r2s2m r2s2 VSS sky130_fd_pr__res_high_po w=0.69 l=409.2
 XR2s1a r2top r2s1m1 VSS sky130_fd_pr__res_high_po w=0.69 l=409.2
