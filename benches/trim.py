@@ -31,17 +31,31 @@ def main():
     supply = fixture.supply
     figures = []
 
-    # every code at 27 C and 1.8 V, then at the run's supply
-    nominal = code_table(fixture, **NOMINAL)
-    code = trim.choose_code(lambda trial: nominal[trial].sum())
-    at_supply = nominal if supply == NOMINAL["supply"] else code_table(fixture, supply=supply)
+    # the code at 27 C and 1.8 V, and the end codes there for the reach
+    # The run at 1.8 V takes every code there and gives the span and steps at 27 C and 1.8 V. The
+    # runs at the other supplies need only the codes that the rule tries and the end codes.
+    nominal = {}
+    if supply == NOMINAL["supply"]:
+        nominal.update(enumerate(code_table(fixture, **NOMINAL)))
+    fixture.set(**NOMINAL)
+    for trial in (0, trim.CODES - 1):
+        if trial not in nominal:
+            nominal[trial] = fixture.tails(code=trial)
 
-    figures.append(("reach_pct", trim.reach_pct(nominal.mean(axis=1))))
-    for table in (nominal, at_supply):
-        means = table.mean(axis=1)
-        steps = trim.step_pct(means)
-        figures += [("span_pct", trim.span_pct(means)), ("step_pct", steps.min()), ("step_pct", steps.max())]
+    def total(trial):
+        if trial not in nominal:
+            nominal[trial] = fixture.tails(code=trial, **NOMINAL)
+        return nominal[trial].sum()
 
+    code = trim.choose_code(total)
+    figures.append(("reach_pct", trim.reach_pct(nominal[0].mean(), nominal[trim.CODES - 1].mean())))
+
+    # span and steps at the run's supply, and the untrimmed tails at code 8
+    at_supply = np.array([nominal[trial] for trial in range(trim.CODES)]) if supply == NOMINAL["supply"] \
+        else code_table(fixture, supply=supply)
+    means = at_supply.mean(axis=1)
+    steps = trim.step_pct(means)
+    figures += [("span_pct", trim.span_pct(means)), ("step_pct", steps.min()), ("step_pct", steps.max())]
     figures += [("untrimmed_error_pct", error) for error in trim.branch_error_pct(at_supply[8])]
 
     # chosen code over temperature, at both ends of the tail range
@@ -65,7 +79,8 @@ def main():
     # curves for the datasheet
     tails = [f"tail{branch}" for branch in range(trim.BRANCHES)]
     chosen = (np.arange(trim.CODES) == code).astype(int)
-    write_curve(folder / "trim_codes.txt", ["code", "chosen", *tails], [np.arange(trim.CODES), chosen, nominal])
+    if supply == NOMINAL["supply"]:
+        write_curve(folder / "trim_codes.txt", ["code", "chosen", *tails], [np.arange(trim.CODES), chosen, at_supply])
     holds = np.repeat(HOLDS, len(temperatures))
     write_curve(folder / "trim_temperature.txt", ["temperature", "supply", "hold", *tails],
                 [np.tile(temperatures, len(HOLDS)), np.full(holds.shape, supply), holds, np.concatenate(sweeps)])

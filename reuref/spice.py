@@ -5,6 +5,7 @@ import _ctypes
 import math
 import os
 import re
+from contextlib import contextmanager
 from pathlib import Path
 
 import numpy as np
@@ -19,6 +20,9 @@ SETTINGS = [
     "set ng_nomodcheck",
     "set norefvalue",
 ]
+KIT_BEHAVIOUR = "hsa"
+OWN_BEHAVIOUR = "spice3"
+SWEEP_TOLERANCE = 1e-5
 
 ERROR = re.compile(
     r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)"
@@ -31,6 +35,7 @@ ERROR = re.compile(
     re.IGNORECASE,
 )
 TEMPERATURE = re.compile(r"Doing analysis at TEMP = (\S+)")
+RELTOL = re.compile(r"^reltol\s+\(current\)\s+=\s+(\S+)")
 FALLBACK = "Transient op finished"
 
 
@@ -137,6 +142,7 @@ class Session:
         self.temperatures = []
         self.fallbacks = 0
         self.loaded = False
+        self.analysed = False
         for setting in SETTINGS:
             self.command(setting)
 
@@ -176,6 +182,17 @@ class Session:
         self._check(text, status, lines)
         return lines
 
+    def _parse(self, lines, what):
+        array = (ctypes.c_char_p * (len(lines) + 1))(*[line.encode() for line in lines], None)
+        start = len(self.library.lines)
+        status = self.library.handle.ngSpice_Circ(array)
+        printed = self.library.lines[start:]
+        self.output.extend(printed)
+        self._check(what, status, printed)
+        if not any(line.startswith("Circuit:") for line in printed):
+            raise SpiceError(f"ngspice loaded no circuit from {what}: " + "; ".join(printed[-3:]))
+        return printed
+
     def load(self, deck):
         """Load a deck, given as text or as a path. Its first line is the title."""
         text = Path(deck).read_text() if isinstance(deck, Path) else deck
@@ -184,16 +201,47 @@ class Session:
             raise SpiceError("the deck is empty")
         if not any(line.strip().lower() == ".end" for line in lines):
             lines.append(".end")
-        array = (ctypes.c_char_p * (len(lines) + 1))(*[line.encode() for line in lines], None)
-        start = len(self.library.lines)
-        status = self.library.handle.ngSpice_Circ(array)
-        printed = self.library.lines[start:]
-        self.output.extend(printed)
-        self._check("loading the deck", status, printed)
-        if not any(line.startswith("Circuit:") for line in printed):
-            raise SpiceError("ngspice loaded no circuit from the deck: " + "; ".join(printed[-3:]))
+        printed = self._parse(lines, "the deck")
         self.loaded = True
         return printed
+
+    def _behave(self, behaviour):
+        # ngspice takes its compatibility mode from the deck it parses last, so a one-resistor
+        # deck parsed and dropped at once switches the mode and leaves our circuit current.
+        self.command(f"set ngbehavior={behaviour}")
+        self._parse(["* compatibility mode", "rmode mode 0 1", ".end"], f"a deck in mode {behaviour}")
+        self.command("remcirc")
+
+    @contextmanager
+    def sweeps_from_last_point(self):
+        """dc sweeps in which every point starts from the one before.
+
+        In the HSPICE mode that the kit's netlists are parsed in, ngspice 45 solves every dc-sweep
+        point from the junction guess by gmin stepping. Inside this block the loaded circuit keeps
+        that parse, and its sweeps run in ngspice's own mode, which starts each point from the last.
+        The tolerance is tightened meanwhile, so a point lands within about 1e-7 of the one that
+        a sweep from scratch finds.
+        """
+        if not self.loaded:
+            raise SpiceError("no circuit is loaded")
+        tolerance = self.reltol()
+        self._behave(OWN_BEHAVIOUR)
+        self.command(f"option reltol={min(tolerance, SWEEP_TOLERANCE):g}")
+        try:
+            yield self
+        finally:
+            self.command(f"option reltol={tolerance:g}")
+            self._behave(KIT_BEHAVIOUR)
+
+    def reltol(self):
+        """The circuit's relative tolerance, as its last analysis used it."""
+        # Before the first analysis ngspice lists its default, not the deck's own option.
+        if not self.analysed:
+            self.op()
+        found = [float(match[1]) for line in self.command("option") if (match := RELTOL.match(line.strip()))]
+        if len(found) != 1:
+            raise SpiceError(f"ngspice listed {len(found)} values of reltol")
+        return found[0]
 
     def plot(self):
         return self.library.handle.ngSpice_CurPlot().decode()
@@ -206,6 +254,7 @@ class Session:
             raise SpiceError(f"{text!r} made no results")
         self.temperatures = [float(value) for value in TEMPERATURE.findall("\n".join(lines))]
         self.fallbacks += sum(FALLBACK in line for line in lines)
+        self.analysed = True
         return lines
 
     def op(self):

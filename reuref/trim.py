@@ -17,6 +17,8 @@ BITS = 4
 CODES = 2**BITS
 COLD = -20.0
 HOT = 85.0
+# a continued sweep's ends against operating points solved from scratch
+SWEEP_ENDS = 1e-5
 
 
 class MeasureError(ValueError):
@@ -72,10 +74,13 @@ def step_pct(means):
     return np.diff(means) / mid_current(means) * 100
 
 
-def reach_pct(means):
-    """How far the end codes reach past the 50 uA target: the lesser of I(15) above it and I(0) below it."""
-    means = _finite(means, (CODES,), "code means")
-    return min(means[-1] - TAIL, TAIL - means[0]) / TAIL * 100
+def reach_pct(lowest, highest):
+    """How far the end codes reach past the 50 uA target: the lesser of I(15) above it and I(0) below it.
+
+    lowest and highest are the mean tails at codes 0 and 15.
+    """
+    lowest, highest = (float(_finite(value, (), "end code means")) for value in (lowest, highest))
+    return min(highest - TAIL, TAIL - lowest) / TAIL * 100
 
 
 # Branch error and drift
@@ -208,6 +213,7 @@ class Fixture:
                               loads=LOADS.format(hold=self.hold))
         self.session = Session(log)
         self.session.load(deck)
+        self.restarts = 0
 
     @classmethod
     def from_environment(cls, name, ramp=None):
@@ -222,6 +228,9 @@ class Fixture:
         # Not a failure, but such a point may sit in another state than the one intended.
         if self.session.fallbacks:
             print(f"note: {self.session.fallbacks} operating points converged only by ngspice's transient fallback", file=sys.stderr)
+        if self.restarts:
+            print(f"note: {self.restarts} temperature sweeps ended off the operating points at their ends "
+                  f"and were solved one temperature at a time", file=sys.stderr)
 
     def set(self, supply=None, code=None, hold=None, temperature=None):
         if supply is not None:
@@ -264,17 +273,34 @@ class Fixture:
         return np.array([self.tails(code=code) for code in range(CODES)])
 
     def sweep_temperature(self, start=COLD, stop=HOT, step=5.0):
-        """Tails against temperature, shaped (points, branches), one operating point a temperature.
+        """Tails against temperature, shaped (points, branches). The session's own temperature is kept.
 
-        A dc sweep of temperature once found another operating point of the pnp at ss_cold, with
-        every tail 0.8% low, where an operating point from scratch found the usual one. The
-        session's own temperature is put back afterwards.
+        The sweep goes on from each point to the next, which costs half of an operating point at every
+        temperature. Its first point starts from the junction guess, though, and this circuit has had
+        more than one operating point (a timer that folded under gmin stepping once left the pnp at a
+        beta near 1 and every tail 0.8% low). Both ends are therefore checked against operating points
+        solved from scratch, and the sweep falls back on one such point a temperature when either differs.
         """
-        own = self.temperature
         count = int(round((stop - start) / step)) + 1
         temperatures = start + step * np.arange(count)
         if count < 2 or abs(temperatures[-1] - stop) > 1e-6:
             raise MeasureError(f"steps of {step:g} C do not lead from {start:g} to {stop:g} C")
+        own = self.temperature
+        try:
+            anchors = [self.tails(temperature=temperature) for temperature in (start, stop)]
+        finally:
+            self.set(temperature=own)
+
+        with self.session.sweeps_from_last_point():
+            self.session.analysis(f"dc temp {start:g} {stop:g} {step:g}")
+        swept = self.session.vector("temp-sweep")
+        if len(swept) != count or np.any(np.abs(swept - temperatures) > 1e-6):
+            raise SpiceError(f"the sweep ran over {swept}")
+        currents = self._tails()
+        if all(np.allclose(currents[index], anchor, rtol=SWEEP_ENDS, atol=0) for index, anchor in zip((0, -1), anchors)):
+            return temperatures, currents
+
+        self.restarts += 1
         try:
             currents = np.array([self.tails(temperature=temperature) for temperature in temperatures])
         finally:

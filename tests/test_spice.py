@@ -135,3 +135,49 @@ def test_number():
         number(float("nan"))
     with pytest.raises(ValueError):
         number("garbled")
+
+
+# dc sweeps from the last point
+
+def gmin_runs(session, command):
+    start = len(session.output)
+    session.analysis(command)
+    return sum("Starting dynamic gmin stepping" in line for line in session.output[start:])
+
+
+def test_sweeps_from_last_point():
+    with Session() as session:
+        session.load(CASES / "sweep_diode.sp")
+        assert gmin_runs(session, "dc v1 1 2 0.25") == 5
+        scratch = session.vector("anode")
+
+        # Newton from the last point, the first point from the junction guess, and no gmin stepping
+        with session.sweeps_from_last_point():
+            assert gmin_runs(session, "dc v1 1 2 0.25") == 0
+            continued = session.vector("anode")
+
+        # back in the kit's mode, with the deck's own tolerance
+        assert gmin_runs(session, "dc v1 1 2 0.25") == 5
+        assert session.reltol() == pytest.approx(1e-4)
+    assert continued == pytest.approx(scratch, rel=1e-6)
+    assert scratch[[0, -1]] == pytest.approx([diode_voltage(1.0), diode_voltage(2.0)], rel=1e-4)
+
+
+def diode_voltage(supply, emission=1.2, saturation=1e-14, resistance=1e3):
+    thermal = 1.380649e-23 * 300.15 / 1.602176634e-19
+    voltage = 0.7
+    for _ in range(50):
+        voltage = emission * thermal * np.log((supply - voltage) / resistance / saturation + 1)
+    return voltage
+
+
+def test_reltol_is_the_decks_before_any_analysis():
+    with Session() as session:
+        session.load(CASES / "sweep_diode.sp")
+        assert session.reltol() == pytest.approx(1e-4)
+
+
+def test_sweeps_from_last_point_needs_a_circuit():
+    with Session() as session, pytest.raises(SpiceError, match="no circuit"):
+        with session.sweeps_from_last_point():
+            pass

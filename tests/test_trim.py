@@ -87,19 +87,25 @@ def test_span_and_step_garbled(bad):
         trim.span_pct(bad)
     with pytest.raises(MeasureError):
         trim.step_pct(bad)
+
+
+@pytest.mark.parametrize("bad", [np.nan, "garbled", [1.0, 2.0], []])
+def test_reach_garbled(bad):
     with pytest.raises(MeasureError):
-        trim.reach_pct(bad)
+        trim.reach_pct(bad, 58 * UA)
+    with pytest.raises(MeasureError):
+        trim.reach_pct(42 * UA, bad)
 
 
 def test_reach_of_a_centred_range():
-    means = np.linspace(42, 58, 16) * UA
-    assert trim.reach_pct(means) == pytest.approx(16.0)
+    assert trim.reach_pct(42 * UA, 58 * UA) == pytest.approx(16.0)
 
 
 @pytest.mark.parametrize("low, high, reach", [(46, 51, 2.0), (49, 54, 2.0), (51, 58, -2.0), (40, 49, -2.0)])
 def test_reach_takes_the_shorter_end(low, high, reach):
-    means = np.linspace(low, high, 16) * UA
-    assert trim.reach_pct(means) == pytest.approx(reach)
+    assert trim.reach_pct(low * UA, high * UA) == pytest.approx(reach)
+    # the ends the other way round are no range at all
+    assert trim.reach_pct(high * UA, low * UA) < -2.0
 
 
 # Branch error and drift
@@ -237,6 +243,31 @@ def test_fixture_temperature_sweep(fixture):
     assert fixture.tails() == pytest.approx(stand_in(9, hold=0.5), rel=1e-9)
 
 
+def test_fixture_temperature_sweep_off_its_ends_is_solved_point_by_point(fixture, monkeypatch):
+    from contextlib import contextmanager
+
+    @contextmanager
+    def elsewhere():
+        # the continued sweep lands on another state: here, another supply
+        fixture.session.alter("vsupply", dc=1.7)
+        yield
+        fixture.session.alter("vsupply", dc=fixture.supply)
+
+    fixture.set(code=9, hold=0.5)
+    monkeypatch.setattr(fixture.session, "sweeps_from_last_point", elsewhere)
+    temperatures, currents = fixture.sweep_temperature()
+    expected = np.array([stand_in(9, temperature=temperature, hold=0.5) for temperature in TEMPERATURES])
+    assert currents == pytest.approx(expected, rel=1e-9)
+    assert fixture.restarts == 1
+    assert fixture.tails() == pytest.approx(stand_in(9, hold=0.5), rel=1e-9)
+
+
+def test_fixture_temperature_sweep_on_its_ends_is_kept(fixture):
+    fixture.set(code=9, hold=0.5)
+    fixture.sweep_temperature()
+    assert fixture.restarts == 0
+
+
 @pytest.mark.parametrize("start, stop, step", [(-20, 85, 10), (27, 27, 1), (85, -20, 7.5)])
 def test_fixture_temperature_sweep_needs_whole_steps(fixture, start, stop, step):
     with pytest.raises(MeasureError, match="steps"):
@@ -294,19 +325,33 @@ def test_trim_bench(monkeypatch, capsys, tmp_path):
     figures = run_bench("trim", monkeypatch, capsys, tmp_path)
     assert figures["code"] == [9]
 
+    # the run at 1.62 V gives the span and steps at its own supply, and the reach at 1.8 V
     nominal = np.array([stand_in(code, 1.8, 27) for code in range(16)]).mean(axis=1)
     at_supply = np.array([stand_in(code, 1.62, 27) for code in range(16)]).mean(axis=1)
-    spans = [trim.span_pct(nominal), trim.span_pct(at_supply)]
-    assert spans[0] == pytest.approx(7.5 / 48.25 * 100, rel=1e-3)
-    assert figures["span_pct"] == pytest.approx(spans, rel=1e-5)
-    steps = [trim.step_pct(nominal), trim.step_pct(at_supply)]
-    assert figures["step_pct"] == pytest.approx([steps[0].min(), steps[0].max(), steps[1].min(), steps[1].max()], rel=1e-5)
+    assert figures["reach_pct"] == pytest.approx([trim.reach_pct(nominal[0], nominal[15])], rel=1e-5)
+    assert figures["reach_pct"][0] != pytest.approx(trim.reach_pct(at_supply[0], at_supply[15]), rel=1e-3)
+    assert figures["span_pct"] == pytest.approx([trim.span_pct(at_supply)], rel=1e-5)
+    steps = trim.step_pct(at_supply)
+    assert figures["step_pct"] == pytest.approx([steps.min(), steps.max()], rel=1e-5)
     assert figures["untrimmed_error_pct"] == pytest.approx(trim.branch_error_pct(stand_in(8, 1.62, 27)), rel=1e-5)
+    assert not (tmp_path / "trim_codes.txt").exists()
 
     hot_high = trim.branch_error_pct(stand_in(9, 1.62, 85, 1.2))
     cold_low = trim.branch_error_pct(stand_in(9, 1.62, -20, 0.5))
     assert figures["branch_error_pct"] == pytest.approx(np.column_stack([hot_high, cold_low]).ravel(), rel=1e-5)
     assert figures["drift_ppm"] == pytest.approx([1000 / 1.0055] * 4, rel=1e-3)
+
+
+def test_trim_bench_at_the_nominal_supply(monkeypatch, capsys, tmp_path):
+    figures = run_bench("trim", monkeypatch, capsys, tmp_path, SIGNOFF_VDD="1.8")
+    nominal = np.array([stand_in(code, 1.8, 27) for code in range(16)]).mean(axis=1)
+    assert figures["code"] == [9]
+    assert figures["span_pct"] == pytest.approx([trim.span_pct(nominal)], rel=1e-5)
+    assert trim.span_pct(nominal) == pytest.approx(7.5 / 48.25 * 100, rel=1e-3)
+    assert figures["reach_pct"] == pytest.approx([trim.reach_pct(nominal[0], nominal[15])], rel=1e-5)
+    codes = np.loadtxt(tmp_path / "trim_codes.txt", skiprows=1)
+    assert list(codes[:, 1]) == [1.0 if code == 9 else 0.0 for code in range(16)]
+    assert codes[:, 2:].mean(axis=1) == pytest.approx(nominal, rel=1e-6)
 
 
 TAILS = """
