@@ -288,8 +288,11 @@ def read_trim(run, corners):
             raise DatasheetError(f"{run.path / 'spec/trim'}: no run at {corner}'s own supply of {supply:g} V")
         supplies[corner] = sweeps
 
-        own = next(case for case in cases if abs(case.at["vdd"] - supply) < 1e-9)
-        path = own.folder / "trim_codes.txt"
+        # every code at 27 C and 1.8 V is in the run at 1.8 V
+        nominal = next((case for case in cases if abs(case.at["vdd"] - 1.8) < 1e-9), None)
+        if nominal is None:
+            raise DatasheetError(f"{run.path / 'spec/trim'}: no run at 1.8 V at {corner}")
+        path = nominal.folder / "trim_codes.txt"
         code, chosen, *tails = read_columns(path, ["code", "chosen", *TAILS])
         if not np.array_equal(code, np.arange(16)):
             raise DatasheetError(f"{path}: codes are {code}, not 0 to 15")
@@ -376,6 +379,38 @@ def read_noise(run, corners):
     return curves
 
 
+def read_wake(run, corners):
+    """Tails around the wake after the 20 us power-down, by corner and code, with PD."""
+    curves = {}
+    for corner, cases in corner_cases(run, "wake", corners).items():
+        for case in cases:
+            path = case.folder / "wake_curve.txt"
+            time, pd, *tails = read_columns(path, ["time", "pd", *TAILS])
+            if not np.all(np.diff(time) > 0) or not time[0] < 0 < time[-1]:
+                raise DatasheetError(f"{path}: time must rise through PD's falling edge at 0")
+            curves[corner, case.at.get("code")] = (time, pd, np.mean(tails, axis=0))
+    return curves
+
+
+ADMITTANCE_HOLDS = (0.5, 1.2)
+
+
+def read_admittance(run, corners):
+    """Highest output admittance of the four tails against frequency, by corner and node voltage."""
+    curves = {}
+    for corner, cases in corner_cases(run, "admittance", corners).items():
+        if len(cases) != 1:
+            raise DatasheetError(f"{run.path / 'spec/admittance'}: {len(cases)} runs at {corner}, not one")
+        path = cases[0].folder / "admittance_curve.txt"
+        names = [f"tail{branch}_{hold:g}V" for hold in ADMITTANCE_HOLDS for branch in range(BRANCHES)]
+        frequency, *columns = read_columns(path, ["frequency", *names])
+        if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+            raise DatasheetError(f"{path}: frequencies must be positive and rising")
+        for index, hold in enumerate(ADMITTANCE_HOLDS):
+            curves[corner, hold] = (frequency, np.max(columns[index * BRANCHES:(index + 1) * BRANCHES], axis=0))
+    return curves
+
+
 # Table of electrical characteristics
 
 @dataclass
@@ -405,6 +440,15 @@ CHARACTERISTICS = [
     Characteristic("Error amplifier phase margin", "codes 0 and 15, -20 and 85 C, 1.62 and 1.98 V", ("phase_margin",)),
     Characteristic("Supply current", "codes 8 and 15, outputs included", ("supply_current",), corners=("tt",)),
     Characteristic("Integrated tail noise", "1 kHz to 100 MHz, rms, share of the tail", ("noise_stretch",)),
+    Characteristic("Tail output capacitance", "from the admittance at 1 GHz, node at 0.5 and 1.2 V", ("output_capacitance",)),
+    Characteristic("Supply current in power-down", "PD high for 100 us, outputs at 1.2 V, codes 0 and 15", ("pd_current",)),
+    Characteristic("Tail in power-down", "node at 0.5 V after 45 us and at 1.2 V after 95 us of power-down",
+                   ("pd_tail_leakage",)),
+    Characteristic("Wake time", "PD falling to every tail within 1% of its final value, after PD held 50 ns to 100 us "
+                   "and after a power-up with PD high, codes 0 and 15", ("wake",)),
+    Characteristic("Wake overshoot", "the same cases", ("wake_overshoot",)),
+    Characteristic("Rises of a tail in a wake", "from under 10% to over 25% of its final value, the same cases",
+                   ("wake_rises",)),
 ]
 
 # Rows of the run that the table leaves out, each with its reason.
@@ -681,6 +725,41 @@ def plot_noise(path, curves, runs):
     save(figure, path, runs)
 
 
+def plot_wake(path, curves, runs):
+    figure, (pd_axes, tail_axes) = new_figure(2, 1, sharex=True, gridspec_kw={"height_ratios": [1, 2.5]})
+    figure.subplots_adjust(hspace=0.08)
+    order = sorted(curves, key=lambda key: (CORNERS.index(key[0]), str(key[1])))
+    codes = [code for _, code in curves if code is not None]
+    highest_code = max(codes) if codes else None
+    for corner, code in order:
+        time, pd, tail = curves[corner, code]
+        style = "-" if code is None or code == highest_code else "--"
+        label = f"{corner}, code {code:g}" if code is not None else corner
+        pd_axes.plot(time * 1e6, pd, style, color=COLORS[corner], linewidth=0.9)
+        tail_axes.plot(time * 1e6, tail * 1e6, style, color=COLORS[corner], label=label)
+    pd_axes.set_ylabel("PD (V)")
+    pd_axes.set_title("Wake after 20 us of power-down, mean of four tails")
+    tail_axes.set_xlabel("Time from PD falling (us)")
+    tail_axes.set_ylabel("Tail (uA)")
+    tail_axes.legend(ncol=3, loc="upper center", bbox_to_anchor=(0.5, -0.3))
+    figure.subplots_adjust(bottom=0.3)
+    save(figure, path, runs)
+
+
+def plot_admittance(path, curves, runs):
+    figure, axes = new_figure()
+    for corner in CORNERS:
+        for hold in ADMITTANCE_HOLDS:
+            frequency, magnitude = curves[corner, hold]
+            style = "-" if hold == ADMITTANCE_HOLDS[0] else "--"
+            axes.loglog(frequency, magnitude * 1e6, style, color=COLORS[corner], label=f"{corner}, node at {hold:g} V")
+    axes.set_xlabel("Frequency (Hz)")
+    axes.set_ylabel("|Y| of a tail (uS)")
+    axes.set_title("Output admittance, highest of four tails")
+    axes.legend(loc="upper left")
+    save(figure, path, runs)
+
+
 # Main
 
 def main(argv=None):
@@ -703,12 +782,15 @@ def main(argv=None):
         runs = open_runs(arguments.runs, arguments.note, corners)
 
         # every file is read and checked before anything is drawn
-        trim_run, psrr_run, startup_run, noise_run = (bench_run(runs, bench) for bench in ("trim", "psrr", "startup", "noise"))
+        trim_run, psrr_run, startup_run, noise_run, wake_run, admittance_run = (
+            bench_run(runs, bench) for bench in ("trim", "psrr", "startup", "noise", "wake", "admittance"))
         supplies, codes = read_trim(trim_run, corners)
         ripple = read_psrr(psrr_run, corners)
         startup, ramps = read_startup(startup_run, corners)
         overshoot = read_overshoot(startup_run, corners)
         noise = read_noise(noise_run, corners)
+        wake = read_wake(wake_run, corners)
+        admittance = read_admittance(admittance_run, corners)
         lines = characteristic_lines(runs, rows, arguments.corners_only, overshoot, startup_run)
     except (DatasheetError, figures.FigureError, OSError) as error:
         sys.exit(f"datasheet failed: {error}")
@@ -722,6 +804,8 @@ def main(argv=None):
     plot_ripple(images / "datasheet_ripple.png", ripple, [psrr_run])
     plot_startup(images / "datasheet_startup.png", startup, ramps, [startup_run])
     plot_noise(images / "datasheet_noise.png", noise, [noise_run])
+    plot_wake(images / "datasheet_wake.png", wake, [wake_run])
+    plot_admittance(images / "datasheet_admittance.png", admittance, [admittance_run])
 
     command = "python3 " + shlex.join([GENERATOR, *(sys.argv[1:] if argv is None else argv)])
     Path(arguments.table).write_text(table_text(lines, runs, command))

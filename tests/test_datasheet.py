@@ -16,7 +16,7 @@ spec.loader.exec_module(datasheet)
 
 CORNERS, ROWS = datasheet.read_config(ROOT / "signoff/reuref.toml")
 PICTURES = ["datasheet_temperature.png", "datasheet_codes.png", "datasheet_ripple.png",
-            "datasheet_startup.png", "datasheet_noise.png"]
+            "datasheet_startup.png", "datasheet_noise.png", "datasheet_wake.png", "datasheet_admittance.png"]
 
 
 @pytest.fixture
@@ -154,6 +154,23 @@ def test_startup_curves_and_overshoot():
     assert datasheet.spread(overshoot[1.0], []) == pytest.approx((25.0, 30.15, 46.3))
 
 
+def test_wake_curves_by_corner_and_code():
+    curves = datasheet.read_wake(opened(RUN), CORNERS)
+    assert sorted(curves) == sorted((corner, code) for corner in datasheet.CORNERS for code in (0.0, 15.0))
+    time, pd, tail = curves["ss_cold", 15.0]
+    assert pd[0] == pytest.approx(1.8) and pd[-1] == 0
+    assert tail.max() == pytest.approx((50.5 * 1.005 + 0.015) * 1e-6, rel=1e-9)
+    assert tail[-1] == pytest.approx(50.515e-6, rel=1e-9)
+
+
+def test_admittance_takes_the_highest_tail_at_each_node():
+    curves = datasheet.read_admittance(opened(RUN), CORNERS)
+    frequency, magnitude = curves["ff_hot", 0.5]
+    assert list(frequency) == [1e5, 1e7, 1e9, 4e9]
+    assert magnitude[2] == pytest.approx(abs(complex(1e-7, 2 * np.pi * 1e9 * 48e-15 * 1.03)), rel=1e-6)
+    assert curves["ff_hot", 1.2][1][2] < magnitude[2]
+
+
 # missing or garbled input stops the run
 
 def test_missing_run_folder_fails(tmp_path):
@@ -173,6 +190,12 @@ def test_missing_run_folder_fails(tmp_path):
     (lambda run: (run / "spec/table.md").unlink(), "table.md"),
     (lambda run: (run / "spec/startup/tt_code_15/post.log").write_text("overshoot_pct = 30  tail 0, 1 us ramp\n"),
      "post.log"),
+    (lambda run: (run / "spec/wake/tt_code_0/wake_curve.txt").unlink(), "wake_curve.txt"),
+    (lambda run: (run / "spec/wake/ff_hot_code_15/wake_curve.txt").write_text(
+        "time pd tail0 tail1 tail2 tail3\n1e-6 0 5e-5 5e-5 5e-5 5e-5\n2e-6 0 5e-5 5e-5 5e-5 5e-5\n"), "falling edge"),
+    (lambda run: (run / "spec/admittance/tt/admittance_curve.txt").write_text(
+        "frequency tail0_0.5V\n1e9 3e-4\n"), "tail1_0.5V"),
+    (lambda run: shutil.rmtree(run / "spec/admittance/ss_cold"), "ss_cold"),
     (lambda run: (run / "spec/trim/tt_vdd_1.8/trim_codes.txt").write_text(
         "code chosen tail0 tail1 tail2 tail3\n" + "".join(f"{code} 1 5e-5 5e-5 5e-5 5e-5\n" for code in range(16))),
      "chosen"),

@@ -19,3 +19,9 @@
 | Integrated branch current noise, 1 kHz to 100 MHz (stretch) | at most 0.1 | 0.114 | % | ff_hot | 0.08 | 0.114 | missed on the schematic (stretch) |
 | Start-up current left on after release, as a share of I_P | at most 0.1 | 3.5e-05 | % | ff_hot code=15 | 1e-06 | 3.5e-05 | met on the schematic |
 | Reach of codes 0 and 15 past 50 uA at 27 C, against three sigma of the untrimmed mismatch spread of the first netlists (1.82%, tt mismatch run) | at least 5.5 | 2.18 | % | ff_hot vdd=1.62 | 2.18 | 2.18 | missed on the schematic |
+| Capacitance of each tail from its admittance at 1 GHz, node at 0.5 and 1.2 V (reported) | no limit | 72 | fF | ss_cold | 38.4 | 72 | measured on the schematic (stretch) |
+| Supply current in power-down, outputs at 1.2 V, at the end of 100 us of power-down | at most 1 | 0.2 | uA | ff_hot code=0 | 0.007 | 0.2 | met on the schematic |
+| Each tail in power-down, node at 0.5 V 45 us and at 1.2 V 95 us into a 100 us power-down | at most 10 | 0.4 | nA | tt code=0 | 0.4 | 0.4 | met on the schematic |
+| Time from PD falling until every tail stays within 1% of its final value, after PD held 50 ns to 100 us and after a power-up with PD high | at most 10 | 5.4 | us | ss_cold code=0 | 3.6 | 5.4 | met on the schematic |
+| Overshoot of each tail after PD falls, same cases as wake | at most 10 | 0.5 | % | tt code=0 | 0.5 | 0.5 | met on the schematic |
+| Times that a tail rises from under 10% to over 25% of its final value after PD falls, same cases as wake | at most 1 | 1 |  | tt code=0 | 1 | 1 | met on the schematic |
