@@ -198,3 +198,13 @@ Mirror rows that cannot cancel a quadratic gradient
 ---------------------------------------------------
 
 No row order that mirrors each branch's pair of units about the row's centre gives every branch the same sum of squared distances, so the redrawn mirror's rows are not mirrored pairs. The pattern came from a search over orders with every branch's first and second moments equal (doc/layout.rst).
+
+Tails that rose twice after a short PD pulse
+--------------------------------------------
+
+A review of the power-down mode found that a 50 ns PD pulse at ss_cold took the core down while the release timer was still half preset (XMtset at W 1 needed about 50 ns to fill 2 pF). After PD fell the tails rose to 40% of their value within 0.2 us, fell back to zero when the re-armed kick preset the timer, and rose again at 3.6 us, a microsecond early, and both wake rows still passed. A scan of pulse lengths on the next fix found the same double rise at 14 ns. hold is now a NAND of run, kickb and done, so it rises the moment PD rises or the core is disarmed, and XMtset is W 8, which presets the timer in about 10 ns. Pulses of 10 and 12 ns now only dip the tails (to 14% and 8%), pulses from 14 ns up run the whole timer, and no case rises twice (ss_cold, code 15, scratch runs of the wake deck). The wake bench gained a 15 ns case and counts the rises of each tail, which the project row wake_rises holds to one.
+
+Step from code 7 to 8 over 2.2% in the mismatch run
+---------------------------------------------------
+
+With the power-down devices and the longer mirror units in the netlist, the kit drew other mismatch values for every sample, and sample 7 of the tt mismatch run stepped 2.204% from code 7 to 8 at 1.62 V, against 2.17% at most before (trim_step_mismatch, 2.2% at most). The steps of that die ran from 2.11 to 2.20%, which is the DNL of the binary legs and not a common shift: the step from 7 to 8 is the bit 3 leg less the three lower legs, so one unit's mismatch counts about eight times in it. Over the 30 samples that step had a sigma of about 0.025 points on a nominal 2.155%, so a die over 2.2% was about an even chance. Each DAC's bit 3 leg is now two strings of two units in parallel, the same conductance at four times the area, which halves its share.
