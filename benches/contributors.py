@@ -124,7 +124,7 @@ GROUPS = [
 # Devices that carry no share of the tail at code 8, with the reason
 LEFT_OUT = [
     ("reuref_startup", r"xm(pull|sense|inject|cut|khold|tkick|tset)", "start-up, released once the core runs"),
-    ("reuref_startup", r"x(s[pn][abf]|i[pn][pn]|t[pn][abf]|[kh][pn]|cl\w+|rtm\d|ctm)", "power-down logic, clamps and timer, off or at the rails"),
+    ("reuref_startup", r"x(s[pn][abf]|i[pn][pn]|t[pn][abf]|[kh][pn]\w?|cl\w+|rtm\d|ctm)", "power-down logic, clamps and timer, off or at the rails"),
     ("reuref_trim", r"xi[a-d][0-3]", "pin buffers at the rails"),
     ("reuref_trim", r"x(r[12]s[0-2]\w*|s[12]s[0-2])", "legs off at code 8"),
     ("reuref_ptat", r"xcp[bc]|xcnc", "gate capacitors"),

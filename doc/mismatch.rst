@@ -1,7 +1,7 @@
 Mismatch of the untrimmed tail
 ==============================
 
-Before trim, the mean of the four tails at code 8 varies from die to die by about 0.94% (one sigma, tt). The largest share comes from the reference core, its MP2 side and M1 first, then from the error amplifier's input pair and from the PMOS units that copy pbias and cbias. The tail mirror, the resistors and the pnp add little. The trim has to absorb three sigma of this spread on top of the resistor corner, so the figure sets how much reach the trim needs past 50 uA.
+Before trim, the mean of the four tails at code 8 varies from die to die by about 0.9% (one sigma, tt). The largest share comes from the reference core, its MP2 side and M1 first, then from the error amplifier's input pair and from the PMOS units that copy pbias and cbias. The tail mirror, the resistors and the pnp add little. The trim has to absorb three sigma of this spread on top of the resistor corner, so the figure sets how much reach the trim needs past 50 uA.
 
 The sensitivities and group sigmas below are from the schematic at tt, and the mismatch run is from the whole circuit with reuref_ptat and reuref_mirror extracted. The table is made by ``make contributors`` and kept beside this page in ``doc/mismatch_contributors.csv``, whose first line names the netlists it measured. The model of the reference reads that file.
 
@@ -128,7 +128,7 @@ The root-mean-square sum of all 57 groups is 0.92%.
 Sum against the mismatch run
 ----------------------------
 
-The mismatch run takes the untrimmed tails at code 8 through signoff's own sample mechanism (30 fixed-seed samples, tt, kit mismatch models on every device). It gives a sigma of 0.94% of the 50.64 uA sample mean, against 0.92% for the sum of the table. A sigma from 30 samples scatters by about 13% by itself, so the two agree.
+The mismatch run takes the untrimmed tails at code 8 through signoff's own sample mechanism (30 fixed-seed samples, tt, kit mismatch models on every device). It gives a sigma of 0.88% of the 50.45 uA sample mean, against 0.92% for the sum of the table. A sigma from 30 samples scatters by about 13% by itself, so the two agree.
 
 What the table means
 --------------------
@@ -137,4 +137,4 @@ The first netlists had a sum of 2.24% (2.16% in a 100-sample run, 1.84% in the 3
 
 Later the pass units and the CTAT copies went to W 4 L 8, and the folding sinks to W 24 L 8, to keep the amplifier in saturation at fs and 85 C, which brought the sum to 0.92%. The tail mirror's units then went from W 16 L 8 to W 13 L 10 for a lower gm/I and less noise in each tail, which lowered the sensitivity to their offset from 1.16 to 0.94 %/mV at almost the same area. What is left is spread over the core (MP2 0.52%, M1 0.42%, MP1 0.18%, M2 0.15%), the input pair (0.27% a side), the amplifier's loads and sinks (about 0.17% each) and the copies and pass units (0.10 to 0.19%). The core's pair and mirror also set its inversion level, on which the trim step depends, so they are the last place to add area.
 
-At 0.94% one sigma, three sigma is about 2.8%, against 2.36% of reach past 50 uA that the trim leaves at ff_hot. The project row trim_reach, which asks for 5.5%, is therefore out of reach, and the after-trim error of a die three sigma out at a resistor corner is left to the model.
+At 0.9% one sigma, three sigma is about 2.7%, against 2.36% of reach past 50 uA that the trim leaves at ff_hot. The project row trim_reach, which asks for 5.5%, is therefore out of reach, and the after-trim error of a die three sigma out at a resistor corner is left to the model.

@@ -57,7 +57,7 @@ reuref_ptat and reuref_mirror are drawn, and in sign-off their extracted netlist
 Parameters at the three corners
 -------------------------------
 
-From reuref/model_parameters.csv, made by ``make model-parameters`` (``signoff sim signoff/reuref.toml model --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/m-params``, netlists of commit 6f6b9fc, reuref_ptat and reuref_mirror extracted, the other blocks as schematics). The values are at 27 C, the chosen code and the corner's supply.
+From reuref/model_parameters.csv, made by ``make model-parameters`` (``signoff sim signoff/reuref.toml model --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/m-params``, netlists of commit 35ebba8, reuref_ptat and reuref_mirror extracted, the other blocks as schematics). The values are at 27 C, the chosen code and the corner's supply.
 
 ==================================== ============ ============ ============
 Parameter                            tt           ss_cold      ff_hot
@@ -126,12 +126,12 @@ The groups of a tail's own are drawn four times, once for each tail, with the si
 =================================== ============================== ==================================
 Figure                              Model                          Mismatch run, 30 samples
 =================================== ============================== ==================================
-Sigma of the untrimmed mean tail    0.915%                         0.94%
+Sigma of the untrimmed mean tail    0.915%                         0.88%
 Worst pair over 30 samples          0.43% median, 0.37 to 0.51%    0.43%
                                     for 80% of 1,000 sets
 =================================== ============================== ==================================
 
-The model's figures come from ``python3 -m reuref.model mismatch`` on doc/mismatch_contributors.csv (``make contributors``, netlists of commit 6f6b9fc), and the worst pair of the whole circuit from the matching row's 30-sample run (``signoff sim signoff/reuref.toml match``, tt, mirror extracted).
+The model's figures come from ``python3 -m reuref.model mismatch`` on doc/mismatch_contributors.csv (``make contributors``, netlists of commit 35ebba8), and the worst pair of the whole circuit from the matching row's 30-sample run (``signoff sim signoff/reuref.toml match``, tt, mirror extracted).
 
 Noise
 -----

@@ -7,19 +7,19 @@ Each die is one of tt, ss_cold and ff_hot with the parameters of reuref/model_pa
 
 Two more dies sit three sigma out in the direction that costs trim reach. At ss_cold, with high resistance, the tails start low, so its die is three sigma low. At ff_hot, with low resistance, its die is three sigma high. Each is the likeliest die whose tail 0 sits at three sigma (2.7%): every group is drawn in proportion to its share of the variance.
 
-The results are from ``make yield`` (``python3 -m reuref.model yield``), with the parameters of run build/m-params (``make model-parameters``, netlists of commit 6f6b9fc, reuref_ptat and reuref_mirror extracted, the other blocks as schematics) and the contributor table of ``make contributors`` on the same netlists. Those parameters are each taken from its block alone (doc/model.rst).
+The results are from ``make yield`` (``python3 -m reuref.model yield``), with the parameters of run build/m-params (``make model-parameters``, netlists of commit 35ebba8, reuref_ptat and reuref_mirror extracted, the other blocks as schematics) and the contributor table of ``make contributors`` on the same netlists. Those parameters are each taken from its block alone (doc/model.rst).
 
 ======== ====== ======= ================== ================== ========= ======================
 Corner   Dies   Failing Lowest error (%)   Highest error (%)  Codes     Worst dies
 ======== ====== ======= ================== ================== ========= ======================
-tt       1000   0       -1.78              +1.52              6 to 9    tt_m0063, tt_m0184
-ss_cold  1001   0       -1.58              +1.51              12 to 15  ss_cold_m0995,
-                                                                        ss_cold_m0126
-ff_hot   1001   0       -2.21              +1.43              0 to 2    ff_hot_m0794,
+tt       1000   0       -1.74              +1.46              6 to 9    tt_m0917, tt_m0184
+ss_cold  1001   0       -1.59              +1.55              12 to 15  ss_cold_m0481,
+                                                                        ss_cold_m0995
+ff_hot   1001   0       -2.21              +1.41              0 to 2    ff_hot_m0326,
                                                                         ff_hot_m0550
 ======== ====== ======= ================== ================== ========= ======================
 
-No die fails. The worst, ff_hot_m0794, sums to 202.16 uA at code 1, 9 nA over the threshold, so the rule leaves it at code 0 with its tails 1.5% under 50 uA at 27 C, nearly a whole step of residual. Its tails also fall at high temperature, and tail 2 reads -2.21% at 85 C, 1.62 V and 0.5 V. Without mismatch the model gives -1.37 to -0.84% at tt, +0.47 to +1.11% at ss_cold and -0.15 to +0.46% at ff_hot.
+No die fails. The worst, ff_hot_m0326, sums to 202.20 uA at code 1, 53 nA over the threshold, so the rule leaves it at code 0 with its tails 1.4% under 50 uA at 27 C, nearly a whole step of residual. Its PTAT share is 1.5% low, so its tails also fall at high temperature, and tail 2 reads -2.21% at 85 C, 1.62 V and 0.5 V. Without mismatch the model gives -1.37 to -0.84% at tt, +0.47 to +1.11% at ss_cold and -0.15 to +0.46% at ff_hot.
 
 The three-sigma dies:
 
