@@ -9,6 +9,8 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+# last lines of a signoff command that ran to its end
+FINISHED = ("Not a sign-off", "SIGNOFF ")
 
 
 class RuntimesError(RuntimeError):
@@ -32,25 +34,32 @@ def children_cpu():
 
 
 def timed(command, log):
-    """Wall and CPU seconds of a command and everything it starts; an error when it fails."""
+    """Wall and CPU seconds of a command and everything it starts, and its exit status.
+
+    signoff sim exits with 1 when a row misses, which the sign-off judges and this table only
+    reports, so a command that ran to its last line ("Not a sign-off" or a verdict) counts.
+    """
     cpu, wall = children_cpu(), time.monotonic()
     with open(log, "w") as handle:
         result = subprocess.run(command, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT)
     wall, cpu = time.monotonic() - wall, children_cpu() - cpu
-    if result.returncode != 0:
+    lines = [line for line in Path(log).read_text().splitlines() if line.strip()]
+    finished = bool(lines) and lines[-1].startswith(FINISHED)
+    if result.returncode != 0 and not finished:
         raise RuntimesError(f"{' '.join(command)} exited with {result.returncode}; see {log}")
-    return wall, cpu
+    return wall, cpu, result.returncode
 
 
 def table(rows):
-    """A reStructuredText table of (name, wall s, CPU s) rows with their total."""
+    """A reStructuredText table of (name, wall s, CPU s, exit status) rows with their total."""
     if not rows:
         raise RuntimesError("no rows")
-    rows = list(rows) + [("total", sum(row[1] for row in rows), sum(row[2] for row in rows))]
+    rows = list(rows) + [("total", sum(row[1] for row in rows), sum(row[2] for row in rows), None)]
     width = max(len(row[0]) for row in rows)
-    rule = f"{'=' * width} ============ ============"
-    lines = [rule, f"{'Runs':{width}} Wall (min)   CPU (min)", rule]
-    lines += [f"{name:{width}} {wall / 60:12.1f} {cpu / 60:12.1f}" for name, wall, cpu in rows]
+    rule = f"{'=' * width} ============ ============ ======"
+    lines = [rule, f"{'Runs':{width}} Wall (min)   CPU (min)    Exit", rule]
+    lines += [f"{name:{width}} {wall / 60:12.1f} {cpu / 60:12.1f} {'' if status is None else status:>6}"
+              for name, wall, cpu, status in rows]
     return "\n".join(lines + [rule])
 
 
@@ -67,7 +76,7 @@ def main(argv=None):
         for name in benches(arguments.config):
             command = ["signoff", "sim", arguments.config, name, "-j", str(arguments.j), "--out", str(arguments.out / name)]
             rows.append((name,) + timed(command, arguments.out / f"{name}.log"))
-            print(f"{name}: {rows[-1][1]:.0f} s wall, {rows[-1][2]:.0f} s CPU", flush=True)
+            print(f"{name}: {rows[-1][1]:.0f} s wall, {rows[-1][2]:.0f} s CPU, exit {rows[-1][3]}", flush=True)
         command = ["signoff", "run", arguments.config, "--only", "faults"]
         rows.append(("planted faults",) + timed(command, arguments.out / "faults.log"))
     except RuntimesError as error:

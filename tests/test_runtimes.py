@@ -28,10 +28,10 @@ def test_benches_refuse_a_missing_file(tmp_path):
 
 
 def test_table_totals():
-    text = runtimes.table([("trim", 120.0, 1800.0), ("loop", 30.0, 60.0)])
+    text = runtimes.table([("trim", 120.0, 1800.0, 1), ("loop", 30.0, 60.0, 0)])
     lines = text.splitlines()
-    assert lines[3].split() == ["trim", "2.0", "30.0"]
-    assert lines[4].split() == ["loop", "0.5", "1.0"]
+    assert lines[3].split() == ["trim", "2.0", "30.0", "1"]
+    assert lines[4].split() == ["loop", "0.5", "1.0", "0"]
     assert lines[5].split() == ["total", "2.5", "31.0"]
 
 
@@ -41,7 +41,15 @@ def test_table_needs_rows():
 
 
 def test_timed_counts_a_child_and_fails_with_it(tmp_path):
-    wall, cpu = runtimes.timed(["python3", "-c", "sum(range(3_000_000))"], tmp_path / "busy.log")
-    assert 0 < cpu < 30 and wall >= cpu * 0.5
+    wall, cpu, status = runtimes.timed(["python3", "-c", "sum(range(3_000_000))"], tmp_path / "busy.log")
+    assert 0 < cpu < 30 and wall >= cpu * 0.5 and status == 0
     with pytest.raises(runtimes.RuntimesError, match="exited with 3"):
         runtimes.timed(["python3", "-c", "raise SystemExit(3)"], tmp_path / "failed.log")
+
+
+def test_timed_keeps_a_finished_run_with_a_missed_row(tmp_path):
+    finished = "print('row x, missed'); print('Not a sign-off. Schematic'); raise SystemExit(1)"
+    assert runtimes.timed(["python3", "-c", finished], tmp_path / "missed.log")[2] == 1
+    crashed = "print('row x, missed'); raise SystemExit(1)"
+    with pytest.raises(runtimes.RuntimesError, match="exited with 1"):
+        runtimes.timed(["python3", "-c", crashed], tmp_path / "crashed.log")
