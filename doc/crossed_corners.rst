@@ -3,6 +3,8 @@ Crossed corners
 
 The locked corners take process, supply, temperature and the passives together: tt at 1.8 V and 27 C, ss at 1.62 V and -20 C with high resistance and capacitance, and ff at 1.98 V and 85 C with low resistance and capacitance. The specification's ranges also allow the crossings between them, so each bench is run once more, outside CI, at eight of them. ``make crossed`` runs the loop, startup, tails, psrr and trim benches at these corners through ``benches/crossed.toml``, which includes signoff/reuref.toml and adds the corners. The match bench has only its mismatch row, which runs at tt, so it has nothing to judge here.
 
+The runs below were made before the power-down mode, the W 13 L 10 mirror units and the four-unit bit 3 legs went in, and have not been repeated on the present netlists.
+
 ======================= ======= ========== ====== ==================
 Corner                  Process Supply (V) Temp.  Resistors and caps
 ======================= ======= ========== ====== ==================

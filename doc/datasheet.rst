@@ -32,6 +32,10 @@ Pins
      - CMOS input
      - 0 or VDD
      - trim code, TRIM3 the MSB, static in operation
+   * - PD
+     - CMOS input
+     - 0 or VDD
+     - power-down, active high, through a Schmitt inverter; low in operation
 
 Operating conditions
 --------------------
@@ -60,6 +64,10 @@ Operating conditions
      - 0
      - VDD
      - static, held at a rail
+   * - Power-down pin, PD
+     - 0
+     - VDD
+     - held at a rail, edges of a few ns or slower
 
 The corners of every run are tt (27 C, 1.8 V), ss_cold (ss devices, -20 C, 1.62 V, high resistance and capacitance) and ff_hot (ff devices, 85 C, 1.98 V, low resistance and capacitance). The mismatch rows use 30 fixed-seed samples at tt.
 
@@ -69,6 +77,13 @@ Electrical characteristics
 The trim code of every run is chosen once, at 27 C and 1.8 V with the tails held at 0.85 V, and is then held over supply, temperature and output voltage, as it would be on a trimmed die. The table is written by ``make datasheet`` from the run's own table of values, and the same run leaves the curves in the next sections.
 
 .. include:: datasheet_table.rst
+
+Power-down
+----------
+
+With PD high every branch is off: the gate lines PBIAS, PCAS and CBIAS are pulled to VDD, the core's gate to VSS, and the mirror's gate line ISUM and the tail cascodes' gate line IBIAS to VSS. The trim pins keep their code. The supply current is then a few nA at tt and about 0.2 uA at ff_hot, most of it the leakage of the trim pin buffers, and each tail carries under 1 nA once the lines have settled (the table above).
+
+When PD falls the core and the error amplifier start again while ISUM is still held, and a release timer lets ISUM go only once they have settled, about 4.3 us after PD falls at ss_cold, so the tails rise once, with an overshoot well under 1%. The tails then settle within 1% of their final value 2.8 to 5.1 us after PD falls. Note that IBIAS is released with the core, and the tail cascodes draw a bump of up to about a tenth of the tail from the outputs in the first half microsecond. A PD pulse shorter than about 15 ns only dips the tails, which come back within 1 us, with up to 6% of overshoot after a 15 ns pulse at ss_cold. Every longer pulse runs the whole timer.
 
 Trim
 ----
@@ -162,7 +177,7 @@ Each picture names at its foot the run that made it and the blocks that were ext
 
 .. figure:: img/datasheet_ripple.png
 
-   Peak tail ripple for 100 mV on VDD (psrr bench). The lines are the small-signal sweep from 1 kHz to 500 MHz at code 8, and the squares are transients with a 100 mV sine at 1 kHz, 100 kHz, 1.33 MHz and 10 MHz. The dotted line is the 1% limit.
+   Peak tail ripple for 100 mV on VDD (psrr bench). The lines are the small-signal sweep from 1 kHz to 500 MHz at the code chosen by the rule, and the squares are transients with a 100 mV sine at 1 kHz, 100 kHz, 1.33 MHz and 10 MHz. The dotted line is the 1% limit.
 
 .. figure:: img/datasheet_startup.png
 
@@ -170,7 +185,15 @@ Each picture names at its foot the run that made it and the blocks that were ext
 
 .. figure:: img/datasheet_noise.png
 
-   Output noise of the highest of the four tails at code 8 (noise bench, .noise), with the integral from 1 kHz to 100 MHz as a share of the tail in the legend.
+   Output noise of the highest of the four tails at the code chosen by the rule (noise bench, .noise), with the integral from 1 kHz to 100 MHz as a share of the tail in the legend.
+
+.. figure:: img/datasheet_wake.png
+
+   Wake after 20 us of power-down at codes 0 and 15, the mean of the four tails against time from PD's falling edge (wake bench).
+
+.. figure:: img/datasheet_admittance.png
+
+   Output admittance of a tail against frequency, the highest of four, with its node at 0.5 V and 1.2 V (admittance bench, AC). Above a few MHz it is capacitive, about 45 to 70 fF.
 
 Trim search
 -----------
@@ -198,9 +221,9 @@ The four tails set the gains of the modulator's I and Q multipliers (IOUT0 and I
 ==================================== ===================== =======================================
 Figure                               Model, every corner   Whole timing generator in the paper
 ==================================== ===================== =======================================
-Delay drift from 27 C, -20 to 85 C   0.018 ps              20 ps, 0 to 60 C
-Spread between dies at 27 C          0.30 ps               50 ps between five devices
-Jitter from the tails' own noise     0.035 to 0.040 ps     under 10 ps
+Delay drift from 27 C, -20 to 85 C   0.016 ps              20 ps, 0 to 60 C
+Spread between dies at 27 C          0.24 ps               50 ps between five devices
+Jitter from the tails' own noise     0.032 to 0.036 ps     under 10 ps
 ==================================== ===================== =======================================
 
 Layout
@@ -214,4 +237,4 @@ reuref_ptat and reuref_mirror are drawn in common centroid with klayout.db, and 
 
 .. figure:: img/reuref_mirror.png
 
-   reuref_mirror, 214.9 x 79.65 um, a picture of the GDS that layout/reuref_layout.py draws (``make layout-png``).
+   reuref_mirror, 262.9 x 73.65 um, a picture of the GDS that layout/reuref_layout.py draws (``make layout-png``).

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of reuref was read against the specification before any netlist was written, by readers who had no part in it. They worked concrete cases by hand (headroom at the worst corner, trim range, loop stability, start-up, budgets and CPU time) and reported only faults they could show with a failing case. A second reading of the revised plan added R18 and R19, and a reading of the first netlists and of their sign-off run added R20 to R23. Every fix below is in the design, and the last column names the run or test that watches it.
+The plan of reuref was read against the specification before any netlist was written, by readers who had no part in it. They worked concrete cases by hand (headroom at the worst corner, trim range, loop stability, start-up, budgets and CPU time) and reported only faults they could show with a failing case. A second reading of the revised plan added R18 and R19, and a reading of the first netlists and of their sign-off run added R20 to R23. Every fix below is in the design, except R32, which applies when the remaining blocks are drawn, and the last column names the run or test that watches it.
 
 .. list-table::
    :header-rows: 1
@@ -127,3 +127,103 @@ The plan of reuref was read against the specification before any netlist was wri
      - minor
      - The planted faults aim at short rows (phase_margin, the mirror's LVS). The README keeps the measured run times.
      - the whole sign-off run in CI
+
+Power-down mode, model from the blocks and the repairs
+------------------------------------------------------
+
+Once the specification was met, the landed design was read again as a designer would, with short runs at one corner, and the plan for the power-down mode and the model was read by hand calculation. A new user's first steps on a fresh clone were tried too (R33). After the power-down mode was built, a reader who had not seen it worked it through against the specification and the plan, with the runs already on disk and one wake run at tt (R35 to R40).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 32 15
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R24
+     - The model's agreement was nearly circular. Its shares were read in a deck that closes the CTAT loop and rescaled to the whole sum at every temperature, so the row read -0.03% while a model built from the blocks alone read +0.26 to -0.25% and predicted 54 ppm/C of drift against the transistors' 24.
+     - serious
+     - Every parameter comes from its block alone (doc/model.rst): the core with its DAC and start-up, the pnp with a PMOS-diode feed, the amplifier's offset, the DACs, reuref_sum alone with PBIAS from a diode like the core's, and the mirror. Nothing is rescaled. The bench prints the model's drift beside the transistors' (24.2 and 24.3, 33.7 and 33.2, 29.8 and 32.8 ppm/C at tt, ss_cold and ff_hot).
+     - model_agreement at every corner; model_drift_ppm and transistor_drift_ppm
+   * - R25
+     - The noise and ripple decks ran at code 8, 58.8 uA at ff_hot where the rule chooses code 1.
+     - minor
+     - Both decks choose the code by the rule at 27 C and 1.8 V before they measure (benches/trim_rule.inc), and their post scripts check every trial and the measuring operating point.
+     - noise_stretch, supply_ripple; tests/test_figures.py
+   * - R26
+     - noise_stretch missed at 0.1135% (ff_hot, code 8), three quarters of it each tail's own main units at gm/I near 11.7.
+     - stretch
+     - The mirror's units are W 13 L 10 (gm/I 9.4), and the row is met at every corner at the chosen code.
+     - noise_stretch at every corner
+   * - R27
+     - The mirror's rows cancelled linear gradients but not a quadratic one.
+     - minor
+     - New rows in which every branch has the same sums of x, y, xy, x squared and y squared (doc/layout.rst). Mirrored pairs cannot give that, so the halves of a row differ.
+     - matching; reuref_mirror's own configuration; tests/test_layout.py
+   * - R28
+     - Each tail looks like about 52 fF at high frequency, and the multiplier's tail node carries signal at 4 GHz.
+     - minor
+     - Reported at every corner from the admittance at 1 GHz, and drawn against frequency in the datasheet. The cascodes were not narrowed: the longer main units already took the margin at the 0.5 V node at ff_hot from 107 to 70 mV.
+     - output_capacitance (reported); datasheet admittance curve
+   * - R29
+     - A wake that replays the power-up kick overshoots as power-up does, 25 to 46%.
+     - serious
+     - ISUM is held by a release timer until the core and the CTAT loop have settled. IBIAS goes with the core, because released with ISUM it let ISUM overshoot to 1.0 V (doc/design_failures.rst).
+     - wake, wake_overshoot at every corner, codes 0 and 15
+   * - R30
+     - The power-down state is not the power-up state, so the start-up row says nothing of a wake.
+     - minor
+     - The wake bench proves the wake after PD held 15 ns, 50 ns, 200 ns, 2 us, 20 us and 100 us and after a power-up with PD high.
+     - wake bench at every corner
+   * - R31
+     - A sum deck fed from plain PMOS diodes runs the pass units at the wrong drain voltage and reads b up to 1.2% low.
+     - minor
+     - CBIAS comes from pass units under a PCAS-gated cascode, with a source that puts the cascode's drain at NR2's voltage. The line regulation and the sum's noise come from a loop deck that says so.
+     - model_agreement
+   * - R32
+     - The shares are ratios across cells, so a VDD drop between reuref_ptat, reuref_amp, reuref_ctat and reuref_sum moves them, and capacitance-only extraction never sees it.
+     - minor
+     - Applies when those cells are drawn: one VDD feed point, centre-fed straps and the drops computed in doc/layout.rst. The model bench probes copy in reuref_sum and EMIT in reuref_ctat, which those layouts must label.
+     - drift and accuracy once every block is drawn
+   * - R33
+     - ``make tails`` stopped on a fresh clone for want of the layouts.
+     - serious
+     - Every target that simulates depends on the GDS files and on a setup step that installs the tools and Python packages, and .ci/run runs ``make tails`` and ``make test`` before anything else.
+     - .ci/run on a clean clone
+   * - R34
+     - A clean-clone CI run took 28 minutes and 159 CPU-minutes, 83% of it in the trim bench, whose points each cost 100 failing Newton iterations and then gmin stepping.
+     - serious
+     - ``noopiter`` in the sign-off's ngspice options, temperature sweeps that go on from point to point with both ends checked against operating points from scratch, and trim runs at 1.62 and 1.98 V that take at 1.8 V only the codes that the rule tries (doc/design_failures.rst). The README gives the wall and CPU time of each bench from one run.
+     - README run-time table; make runtimes
+   * - R35
+     - A PD pulse of 50 ns at ss_cold took the core down while the timer was half preset, and the tails rose to 40%, fell back and rose again a microsecond early, with both wake rows passing. A scan found the same at 14 ns after the first fix.
+     - serious
+     - hold is a NAND of run, kickb and done, the timer's preset is W 8 (about 10 ns), and the line clamps are slow (W 0.42 L 4), so a pulse too short to preset the timer cannot take the core down. In scratch runs of the wake deck with pulses of 10 to 50 ns at ss_cold (codes 0 and 15) and ff_hot (code 0) no tail rose twice.
+     - wake_rises; the wake bench's 15 ns case
+   * - R36
+     - The wake time and the overshoot are both blind to a double rise.
+     - minor
+     - The bench counts each tail's rises from under 10% to over 25% of its final value, and the project row wake_rises holds them to one.
+     - wake_rises; tests/test_wake.py with a synthetic double rise
+   * - R37
+     - IBIAS released with the core gives every wake a bump of up to about 11% of the tail at 0.25 to 0.5 us, before ISUM is released.
+     - minor
+     - Kept, because releasing IBIAS with ISUM overshot to twice the tail (R29). The datasheet states the bump, and it does not count as a rise.
+     - datasheet; wake_rises
+   * - R38
+     - pd_tail_leakage reads a current that still decays as 1/t in power-down, so the 0.5 V and 1.2 V figures differ by when they are read.
+     - minor
+     - The row and the datasheet say when each is read (45 us and 95 us into the 100 us power-down).
+     - pd_tail_leakage
+   * - R39
+     - The wake tests held the power-down supply constant and every case settled to the same value, so reading the supply in the wrong window, or the final values from the wrong case, passed them.
+     - minor
+     - The synthetic run gives each leakage window its own supply and the first case its own settled value.
+     - tests/test_wake.py
+   * - R40
+     - Nothing checked the tails' node in the leakage windows.
+     - minor
+     - The bench saves it, and the post script fails unless it sits at 0.5 V and 1.2 V in its windows.
+     - wake; tests/test_wake.py

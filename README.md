@@ -12,6 +12,7 @@ I_P comes from a beta multiplier in weak inversion and rises with temperature. I
 
 ```
  VDD ───────────────────────────────────────────────────────────────────────
+ PD ─▶ reuref_startup: kick, power-down clamps of pbias, pcas, cbias, ngate, isum and ibias
   reuref_startup ─▶ reuref_ptat ── pbias, pcas ─┬─▶ reuref_amp ── cbias ─▶ reuref_ctat
                        │ nr1                    │    ▲ tapr, tape           │ pnp, cascoded pass PMOS
                        ▼                        │    └──────────────────────┤ nr2
@@ -26,13 +27,13 @@ I_P comes from a beta multiplier in weak inversion and rises with temperature. I
 
 | Block | File | View | Contents |
 |---|---|---|---|
-| reuref_startup | netlist/reuref_startup.spice | schematic | Pulls pbias down while the core's NMOS gate sits low, then lets go |
+| reuref_startup | netlist/reuref_startup.spice | schematic | Pulls pbias down while the core's NMOS gate sits low, then lets go, and the power-down mode: PD through a Schmitt inverter, clamps on every bias line, a release timer for ISUM |
 | reuref_ptat | netlist/reuref_ptat.spice | drawn, extracted | 1:8 beta multiplier at an inversion coefficient near 0.1 (I_P about 10 uA), cascode lines pcas (self-cascode sink) and ncasn, gate-line decoupling |
 | reuref_amp | netlist/reuref_amp.spice | schematic | Folded-cascode first stage with PMOS inputs, PMOS common-source second stage, current-buffer Miller capacitor (about 9.5 pF) into a VDD-referenced node |
 | reuref_ctat | netlist/reuref_ctat.spice | schematic | pnp fed from a PTAT copy, cascoded pass PMOS into nr2, matched 4-of-9 taps that put both amplifier inputs near 0.33 V |
 | reuref_sum | netlist/reuref_sum.spice | schematic | PTAT and CTAT copies summed under one low-voltage cascode, and the 4 uA bias of the tail cascodes with its decoupling |
-| reuref_mirror | netlist/reuref_mirror.spice | drawn, extracted | NMOS low-voltage cascode mirror, 1024 um2 of gate per branch, common centroid with dummies at both ends |
-| reuref_trim | netlist/reuref_trim.spice | schematic | R1 and R2 conductance DACs (a base leg and binary legs of unit resistors, NMOS switches at VSS) and the pin buffers |
+| reuref_mirror | netlist/reuref_mirror.spice | drawn, extracted | NMOS low-voltage cascode mirror, eight W 13 L 10 units a branch (1040 um2), common centroid with the same first and second moments for every branch, dummies at both ends |
+| reuref_trim | netlist/reuref_trim.spice | schematic | R1 and R2 conductance DACs (a base leg and binary legs of unit resistors, the bit 3 leg of four units, NMOS switches at VSS) and the pin buffers |
 
 The top, netlist/reuref.spice, instantiates the seven leaves and nothing else. The schematic blocks carry estimated wire loads, and the drawn ones are simulated from their extracted layout (capacitance only).
 
@@ -55,6 +56,7 @@ reuref_ptat and reuref_mirror are drawn in common centroid by layout/reuref_layo
 | VSS | ground | 0 V | substrate and ground |
 | IOUT0..IOUT3 | current sink | 0.5 to 1.2 V | tails, 50 uA each, through 50 ohm into the multiplier's tail node |
 | TRIM0..TRIM3 | CMOS input | 0 or VDD | trim code, TRIM3 the MSB, static in operation, code 15 gives the most current |
+| PD | CMOS input | 0 or VDD | power-down, active high, through a Schmitt inverter; low in operation |
 
 ## Trim
 
@@ -75,9 +77,25 @@ rtl/reuref_trim_search.sv is the search in logic, a 4-bit successive-approximati
 
 The tails bench runs the logic in ngspice through d_cosim (Icarus) on the whole circuit: a first transient at 27 C and 1.8 V powers up, resets and searches, and the code it ends on is held in the second, the power-up at the corner that the rows function_typical and function judge. The bench also prints the rule's code by operating points, and the project row logic_code holds the two equal. The logic bench (benches/logic.py) runs the search in Icarus on every die of a table that the model writes (302 dies over the corners and the mismatch draws), with tails that settle 40 clocks and just under 64 clocks after trim moves, and a reset test that counts X and Z on trim and done at every clock edge through power-up reset, start during reset, reset in mid-search and reset after done. flow/run.sh runs the stock OpenROAD flow (sky130hd, CORNERS slow and fast, 5% derate, 0.1 ns hold margin) on it, and benches/flow.py reads the route violations and the slack of each corner from the routed design.
 
+## Power-down
+
+PD high turns every branch off. reuref_startup holds PBIAS, PCAS and CBIAS at VDD and the core's gate NGATE at VSS, cuts the start-up kick's pull-up and holds the kick at VSS, and clamps the mirror's gate line ISUM and the tail cascodes' gate line IBIAS to VSS. The trim pins keep their code. PD goes through a Schmitt inverter, so a slow edge switches once.
+
+When PD falls the line clamps and the kick are released, the core and the CTAT loop start again, and IBIAS follows at once. ISUM stays clamped by hold, the NAND of run, kickb and a release timer's output, until the timer has run down about 4.3 us later (ss_cold), so the overshoot of the core and the loop goes into the clamp and the tails rise once. The timer is a 2 pF MIM capacitor preset to VDD in power-down and run down through 1.16 MOhm of res_high_po into a Schmitt inverter, and it is held preset while the kick is armed, so on a slow supply ramp it counts from the moment the core starts. It runs towards VSS, where gmin stepping pulls every node, so no operating point has to take the Schmitt inverter through its hysteresis. The line clamps are slow (PBIAS reaches VDD within 5 us), so that a PD pulse too short to preset the timer (under about 15 ns) only dips the tails.
+
+The wake bench (benches/wake.sp) runs at every corner and at codes 0 and 15 through a power-up with PD high and PD pulses of 15 ns, 50 ns, 200 ns, 2 us, 20 us and 100 us, and prints the figures of the project rows below. The final value of each tail is its mean over the last 5 us of the run, 20 us after the last wake.
+
+| Project row | Limit | Design target |
+|---|---|---|
+| pd_current, supply current with the outputs at 1.2 V after 100 us of power-down | 1 uA | 0.1 uA at tt |
+| pd_tail_leakage, each tail in power-down at 0.5 V (45 us in) and 1.2 V (95 us in) | 10 nA | |
+| wake, PD falling to every tail within 1% of its final value | 10 us | 5 us |
+| wake_overshoot, each tail after PD falls | 10% | 2% |
+| wake_rises, rises of a tail from under 10% to over 25% of its final value | 1 | |
+
 ## Model
 
-reuref/model.py writes each tail as I_tail = G (a I_P + b I_C), I_P = n V_T ln(8) / R1(T), I_C = V_EB(T) / R2(T), with every parameter measured by the model bench from block runs at the same corner (doc/model.rst). It gives each tail against temperature, supply, mismatch and noise, and turns tail errors into the delay error of the vector modulator through equation (1) of "A Si/SiGe HBT Timing Generator IC for High-Bandwidth Impulse Radio Applications" (section Circuit Design). From the model (parameters of run build/m-params, 1,000 dies a corner), the tails add 0.018 ps of delay drift from 27 C over -20 to 85 C and 0.30 ps of spread between dies, against the 20 ps over 0 to 60 C and the 50 ps between devices that the paper measured for the whole timing generator. The after-trim yield of 1,000 dies a corner and of a 3-sigma die at each resistor corner is in doc/yield.rst (no die fails, worst -2.19% at ff_hot).
+reuref/model.py writes each tail as I_tail = G (a I_P + b I_C), I_P = n V_T ln(8) / R1(T), I_C = (V_EB(T) + V_os(T)) / (R2(T) || R_tap(T)). The model bench measures every parameter from its block alone at the run's corner: the core with its DAC and start-up, the pnp with its feed, the amplifier's offset, the DACs and the tap string, reuref_sum alone with its gate lines made by the same kind of units as in the circuit, and the mirror (doc/model.rst). Only the line regulation and the sum's noise come from a deck that closes the loop, and say so. The agreement with the whole circuit is therefore a prediction, and the bench prints the model's drift beside the transistors'. The model gives each tail against temperature, supply, mismatch and noise, and turns tail errors into the delay error of the vector modulator through equation (1) of "A Si/SiGe HBT Timing Generator IC for High-Bandwidth Impulse Radio Applications" (section Circuit Design). From the model (parameters of run build/m-params, netlists of commit 35ebba8, 1,000 dies a corner), the tails add 0.016 ps of delay drift from 27 C over -20 to 85 C and 0.24 ps of spread between dies, against the 20 ps over 0 to 60 C and the 50 ps between devices that the paper measured for the whole timing generator. The after-trim yield of 1,000 dies a corner and of a 3-sigma die at each resistor corner is in doc/yield.rst (no die fails, worst -2.21% at ff_hot).
 
 ## Results
 
@@ -121,17 +139,19 @@ The main job powers up the whole circuit at the typical corner, lets the trim-se
 
     make tails
 
-The tests of the project's own measurements and tools (trim rule, span and step, box drift, worst pair, ripple, settling, overshoot, phase margin, noise integration, the mirror's gain, the core's line regulation, the mismatch contributors, the ngspice session, the model's equations and delay error, the trim table, the readers of Icarus and flow output, the d_cosim run and the datasheet script):
+On a fresh clone it first installs what it needs (Icarus Verilog by apt-get as root, the Python packages of requirements.txt by pip, the step `make setup`) and draws the layouts, as `make test` and every other target that simulates does.
+
+The tests of the project's own measurements and tools (trim rule, span and step, box drift, worst pair, ripple, settling, overshoot, phase margin, noise integration, the code search inside the decks, the wake time, overshoot and rises, the output capacitance, the mirror's gain and row order, the core's line regulation, the mismatch contributors, the ngspice session, the model's equations, blocks and delay error, the trim table, the readers of Icarus and flow output, the d_cosim run, the run-time table and the datasheet script):
 
     make test
 
-`make sim BENCH=loop CORNER=ss_cold` runs one bench at one corner, and `make signoff` runs the whole sign-off. `make logic` runs the trim-search bench and reset test in Icarus, and `make flow` the stock OpenROAD flow (about 2 minutes). `make datasheet` redraws the datasheet's curves and table from the last sign-off run in build/signoff/reuref. `make gds` draws the two layouts into build/gds, which the sign-off needs, and `make layout-png` redraws their pictures in doc/img.
+`make sim BENCH=wake CORNER=ss_cold` runs one bench at one corner, and `make signoff` runs the whole sign-off. `make runtimes` runs every bench and then the planted faults one after another on 8 cores and prints the wall and CPU time of each (doc/runtimes.py, about half an hour). `make logic` runs the trim-search bench and reset test in Icarus, and `make flow` the stock OpenROAD flow (about 2 minutes). `make datasheet` redraws the datasheet's curves and table from the last sign-off run in build/signoff/reuref. `make gds` draws the two layouts into build/gds, which the sign-off needs, and `make layout-png` redraws their pictures in doc/img.
 
 Two longer runs are kept out of CI, and their results are recorded in doc/: `make contributors` measures the mismatch contributors of the untrimmed tail (doc/mismatch.rst and doc/mismatch_contributors.csv, about 2 minutes), and `make crossed` runs the benches at eight crossed corners (doc/crossed_corners.rst, about 9 minutes on 8 cores). `make model-parameters` runs the model bench at the three corners and writes reuref/model_parameters.csv (about 2 minutes), and `make yield` uses it for the after-trim error of 1,000 dies a corner and the delay error (doc/yield.rst and doc/model.rst, under a minute). `python3 -m reuref.model table PATH` writes the trim table that the logic bench reads.
 
 ## Tools
 
-The project needs ngspice 45 with libngspice and its d_cosim code model for Icarus, Python 3 with numpy, matplotlib, pytest and KLayout's klayout module, GNU make, Icarus Verilog (iverilog and vvp, for the logic's benches and for d_cosim), OpenROAD-flow-scripts in $FLOW_HOME with OpenROAD and Yosys, the SKY130 kit under $PDK_ROOT, Magic and Netgen (which signoff runs on the drawn cells), and `signoff`, the machine's sign-off command, which runs the benches at every corner and judges each figure against the specification's limits in signoff/reuref.limits.toml. Only a run whose last line is SIGNOFF PASS is signed off. While items stand in signoff/pending, the last line is SIGNOFF OPEN.
+The project needs ngspice 45 with libngspice and its d_cosim code model for Icarus, Python 3 with numpy, matplotlib, pytest and KLayout's klayout module, GNU make, Icarus Verilog (iverilog and vvp, for the logic's benches and for d_cosim), OpenROAD-flow-scripts in $FLOW_HOME with OpenROAD and Yosys, the SKY130 kit under $PDK_ROOT, Magic and Netgen (which signoff runs on the drawn cells), and `signoff`, the machine's sign-off command, which runs the benches at every corner and judges each figure against the specification's limits in signoff/reuref.limits.toml. Only a run whose last line is SIGNOFF PASS is signed off. While items stand in signoff/pending, the last line is SIGNOFF OPEN. `make setup` installs Icarus Verilog and the Python packages and stops with "missing tool" when any other of these is not on the machine.
 
 ## Run times
 
