@@ -197,9 +197,11 @@ def value_at(time, values, when):
     return float(np.interp(when, time, values))
 
 
-def _window(time, values, start, stop):
+def window(time, values, start, stop):
     """Samples from start to stop, with the ends interpolated in."""
     time, values = _checked(time, values)
+    if np.any(np.diff(time) < 0):
+        raise FigureError("time runs backwards")
     if not time[0] <= start < stop <= time[-1]:
         raise FigureError(f"window {start:g} to {stop:g} s lies outside the run ({time[0]:g} to {time[-1]:g} s)")
     inside = (time > start) & (time < stop)
@@ -210,7 +212,7 @@ def _window(time, values, start, stop):
 
 def mean_over(time, values, start, stop):
     """Time average, so that the simulator's uneven steps weigh as they should."""
-    window_time, window_values = _window(time, values, start, stop)
+    window_time, window_values = window(time, values, start, stop)
     return _integral(window_values, window_time) / (stop - start)
 
 
@@ -258,7 +260,7 @@ def tran_ripple_pct(time, current, period, settle):
     if periods < 1:
         raise FigureError(f"no whole period of {period:g} s after {settle:g} s in a run to {time[-1]:g} s")
     start = time[-1] - periods * period
-    window_time, window_current = _window(time, current, start, time[-1])
+    window_time, window_current = window(time, current, start, time[-1])
     mean = _integral(window_current, window_time) / (periods * period)
     if not mean > 0:
         raise FigureError(f"mean tail current {mean:g} A is not positive")

@@ -17,8 +17,8 @@ BITS = 4
 CODES = 2**BITS
 COLD = -20.0
 HOT = 85.0
-# a continued sweep's ends against operating points solved from scratch
-SWEEP_ENDS = 1e-5
+# a continued sweep's last point against an operating point solved from scratch
+SWEEP_END = 1e-5
 
 
 class MeasureError(ValueError):
@@ -229,7 +229,7 @@ class Fixture:
         if self.session.fallbacks:
             print(f"note: {self.session.fallbacks} operating points converged only by ngspice's transient fallback", file=sys.stderr)
         if self.restarts:
-            print(f"note: {self.restarts} temperature sweeps ended off the operating points at their ends "
+            print(f"note: {self.restarts} temperature sweeps ended off the operating point there "
                   f"and were solved one temperature at a time", file=sys.stderr)
 
     def set(self, supply=None, code=None, hold=None, temperature=None):
@@ -278,8 +278,9 @@ class Fixture:
         The sweep goes on from each point to the next, which costs half of an operating point at every
         temperature. Its first point starts from the junction guess, though, and this circuit has had
         more than one operating point (a timer that folded under gmin stepping once left the pnp at a
-        beta near 1 and every tail 0.8% low). Both ends are therefore checked against operating points
-        solved from scratch, and the sweep falls back on one such point a temperature when either differs.
+        beta near 1 and every tail 0.8% low, from the first point to the last). The last point is
+        therefore checked against an operating point solved from scratch, and the sweep falls back on one
+        such point a temperature when it differs.
         """
         count = int(round((stop - start) / step)) + 1
         temperatures = start + step * np.arange(count)
@@ -287,7 +288,7 @@ class Fixture:
             raise MeasureError(f"steps of {step:g} C do not lead from {start:g} to {stop:g} C")
         own = self.temperature
         try:
-            anchors = [self.tails(temperature=temperature) for temperature in (start, stop)]
+            anchor = self.tails(temperature=stop)
         finally:
             self.set(temperature=own)
 
@@ -297,7 +298,7 @@ class Fixture:
         if len(swept) != count or np.any(np.abs(swept - temperatures) > 1e-6):
             raise SpiceError(f"the sweep ran over {swept}")
         currents = self._tails()
-        if all(np.allclose(currents[index], anchor, rtol=SWEEP_ENDS, atol=0) for index, anchor in zip((0, -1), anchors)):
+        if np.allclose(currents[-1], anchor, rtol=SWEEP_END, atol=0):
             return temperatures, currents
 
         self.restarts += 1

@@ -38,23 +38,6 @@ class Case:
     end: float
 
 
-def _window(time, values, start, stop):
-    """Samples from start to stop, the ends interpolated in."""
-    time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
-    if time.size < 2 or time.shape != values.shape:
-        raise FigureError("empty or unequal arrays")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
-        raise FigureError("nan or inf in the data")
-    if np.any(np.diff(time) < 0):
-        raise FigureError("time runs backwards")
-    if not time[0] <= start < stop <= time[-1]:
-        raise FigureError(f"window {start:g} to {stop:g} s lies outside the run ({time[0]:g} to {time[-1]:g} s)")
-    inside = (time > start) & (time < stop)
-    window_time = np.concatenate(([start], time[inside], [stop]))
-    window_values = np.concatenate(([np.interp(start, time, values)], values[inside], [np.interp(stop, time, values)]))
-    return window_time, window_values
-
-
 def _check_final(final):
     if not (math.isfinite(final) and final >= figures.STARTED_CURRENT):
         raise FigureError(f"final current {final:g} A, so the tail did not start")
@@ -66,7 +49,7 @@ def settle_time(time, current, start, stop, final, tolerance=TOLERANCE):
     A tail still outside the band at stop gives stop - start, the whole window.
     """
     _check_final(final)
-    window_time, window_current = _window(time, current, start, stop)
+    window_time, window_current = figures.window(time, current, start, stop)
     band = tolerance * final
     outside = np.abs(window_current - final) > band
     if not outside.any():
@@ -92,7 +75,7 @@ def wake_time(time, tails, start, stop, finals, tolerance=TOLERANCE):
 def overshoot_pct(time, current, start, stop, final):
     """(peak - final) / final x 100 between start and stop, and zero for a tail that never passes final."""
     _check_final(final)
-    _, window_current = _window(time, current, start, stop)
+    _, window_current = figures.window(time, current, start, stop)
     return max(0.0, float((np.max(window_current) - final) / final * 100))
 
 
@@ -101,7 +84,7 @@ def rises(time, current, start, stop, final, low=RISE_FROM, high=RISE_TO):
     _check_final(final)
     if not 0 < low < high < 1:
         raise FigureError(f"a rise needs 0 < {low:g} < {high:g} < 1")
-    _, window_current = _window(time, current, start, stop)
+    _, window_current = figures.window(time, current, start, stop)
     count, armed = 0, False
     for value in window_current / final:
         if value < low:
@@ -156,7 +139,7 @@ def check_pd(time, pd, vdd, cases):
 def check_held(time, held, times):
     """Fail unless the held node sits at its voltage through each leakage window."""
     for window, volts in HELD.items():
-        window_time, window_held = _window(time, held, times[f"{window}_from"], times[f"{window}_to"])
+        window_time, window_held = figures.window(time, held, times[f"{window}_from"], times[f"{window}_to"])
         if np.max(np.abs(window_held - volts)) > HELD_TOLERANCE:
             raise FigureError(f"the tails' node is at {window_held.min():g} to {window_held.max():g} V in the "
                               f"{window} window, not {volts:g} V")

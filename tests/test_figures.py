@@ -71,6 +71,17 @@ def test_window_outside_run_fails(start, stop):
         figures.mean_over([0.0, 1.0, 3.0], [1.0, 1.0, 1.0], start, stop)
 
 
+def test_window_interpolates_its_ends():
+    window_time, window_values = figures.window([0.0, 1.0, 2.0, 3.0], [0.0, 10.0, 20.0, 30.0], 0.5, 2.5)
+    assert window_time == pytest.approx([0.5, 1.0, 2.0, 2.5])
+    assert window_values == pytest.approx([5.0, 10.0, 20.0, 25.0])
+
+
+def test_window_of_time_running_backwards_fails():
+    with pytest.raises(FigureError, match="backwards"):
+        figures.window([0.0, 2.0, 1.0, 3.0], [0.0, 1.0, 2.0, 3.0], 0.5, 2.5)
+
+
 # matching
 
 def test_pair_difference_takes_worst_pair_over_mean():

@@ -243,7 +243,7 @@ def test_fixture_temperature_sweep(fixture):
     assert fixture.tails() == pytest.approx(stand_in(9, hold=0.5), rel=1e-9)
 
 
-def test_fixture_temperature_sweep_off_its_ends_is_solved_point_by_point(fixture, monkeypatch):
+def test_fixture_temperature_sweep_off_its_last_point_is_solved_point_by_point(fixture, monkeypatch):
     from contextlib import contextmanager
 
     @contextmanager
@@ -262,7 +262,7 @@ def test_fixture_temperature_sweep_off_its_ends_is_solved_point_by_point(fixture
     assert fixture.tails() == pytest.approx(stand_in(9, hold=0.5), rel=1e-9)
 
 
-def test_fixture_temperature_sweep_on_its_ends_is_kept(fixture):
+def test_fixture_temperature_sweep_on_its_last_point_is_kept(fixture):
     fixture.set(code=9, hold=0.5)
     fixture.sweep_temperature()
     assert fixture.restarts == 0
