@@ -23,7 +23,7 @@ Rows with ``at`` settings override the corner's supply or temperature, so the lo
 Results
 -------
 
-The figures are from ``make crossed`` on the design as committed with this page, with reuref_ptat and reuref_mirror extracted and the other blocks as schematics. Each cell gives the worst value, or the range, over the bench's runs at that corner.
+The figures are from ``make crossed`` on the design of that time, with reuref_ptat and reuref_mirror extracted and the other blocks as schematics. Each cell gives the worst value, or the range, over the bench's runs at that corner.
 
 ================= ========= ========= ========== ============= ========= ========= ==========
 Corner            Phase     Ripple    Tail after Branch after  Drift     Step      Reach past

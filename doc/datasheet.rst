@@ -81,9 +81,9 @@ The trim code of every run is chosen once, at 27 C and 1.8 V with the tails held
 Power-down
 ----------
 
-With PD high every branch is off: the gate lines PBIAS, PCAS and CBIAS are pulled to VDD, the core's gate to VSS, and the mirror's gate line ISUM and the tail cascodes' gate line IBIAS to VSS. The trim pins keep their code. The supply current is then a few nA at tt and about 0.2 uA at ff_hot, most of it the leakage of the trim pin buffers, and each tail carries under 1 nA once the lines have settled (the table above).
+With PD high every branch is off: the gate lines PBIAS, PCAS and CBIAS are pulled to VDD, the core's gate to VSS, and the mirror's gate line ISUM and the tail cascodes' gate line IBIAS to VSS. The trim pins keep their code. The supply current is then a few nA at tt and about 0.2 uA at ff_hot, about half of it the leakage of the trim pin buffers, and each tail carries under 1 nA once the lines have settled (the table above).
 
-When PD falls the core and the error amplifier start again while ISUM is still held, and a release timer lets ISUM go only once they have settled, about 4.3 us after PD falls at ss_cold, so the tails rise once, with an overshoot well under 1%. The tails then settle within 1% of their final value 2.8 to 5.1 us after PD falls. Note that IBIAS is released with the core, and the tail cascodes draw a bump of up to about a tenth of the tail from the outputs in the first half microsecond. A PD pulse shorter than about 15 ns only dips the tails, which come back within 1 us, with up to 6% of overshoot after a 15 ns pulse at ss_cold. Every longer pulse runs the whole timer.
+When PD falls the core and the error amplifier start again while ISUM is still held, and a release timer lets ISUM go only once they have settled, about 4.3 us after PD falls at ss_cold, so the tails rise once, with an overshoot under 0.7%. In run A (wake bench, codes 0 and 15, PD held 50 ns to 100 us and a power-up with PD high) the tails settle within 1% of their final value 2.8 to 5.1 us after PD falls. Note that IBIAS is released with the core, and in the first microsecond after PD falls the tail cascodes draw a bump of up to 3.2 uA (8% of the tail at tt, code 0) from the outputs. A PD pulse of 15 ns only dips the tails at ss_cold, where they come back within 1 us with up to 6.2% of overshoot, and runs the whole timer at tt and ff_hot. Every longer pulse runs the whole timer.
 
 Trim
 ----
@@ -157,10 +157,11 @@ Start-up
 
 A start-up circuit pulls the gate line of the beta multiplier down while the core's NMOS gate sits low, and lets go once the core runs. The start-up bench ramps VDD from 0 V in 1 us and in 100 us, at codes 0 and 15, and checks every tail 50 us after VDD passes 1.62 V against the end of a 1 ms run. The current left on in the start-up circuit after release is checked too.
 
-Note that the tails overshoot their final value at power-up, and no row limits it. In the sign-off run on commit 5df19e9 (``signoff run signoff/reuref.toml``, reuref_ptat and reuref_mirror extracted, the other five blocks schematic), the same run as the table and curves, the startup bench gave overshoot_pct of 25 to 46% on the 1 us ramp (46% at ss_cold, code 15) and 4 to 14% on the 100 us ramp. 
-The start-up picture below shows the shape. In the same run (the startup bench at tt, ss_cold and ff_hot, codes 0 and 15) the tails on the 1 us ramp start 0.2 to 0.4 us after VDD has reached its final value, ring with one or two spikes, and are within 1% of their final value 2.3 to 4.8 us after the ramp starts. At ss_cold they fall back to about half of their final value between the spikes. On the 100 us ramp the tails start once VDD passes 0.8 to 1.0 V, and overshoot for 6 to 10 us while VDD is still rising through about 0.9 to 1.2 V.
+The release timer of the power-down mode also holds the mirror's gate line at power-up, so the tails come up once, after the core and the error amplifier have settled. In run A (the sign-off run named under the table, startup bench at tt, ss_cold and ff_hot, codes 0 and 15) the tails on the 1 us ramp start 2.3 to 4.6 us after VDD has reached its final value, rise in 0.2 to 0.4 us, and overshoot their final value by 0.25 to 1.1% (1.1% at ss_cold, code 0). They are within 1% of their final value 3.6 to 6.0 us after the ramp starts.
 
-A multiplier biased by these tails sees up to about 1.5 times its tail current for a microsecond or so, and less than its tail current just before. Its gain and the drop across its loads follow the tail, so its output common mode moves with them. All four tails come from one mirror and move together (in the runs above, which have no mismatch, the four overshoots agree to four digits), so the I/Q ratio, which sets the delay, moves much less than the amplitude. The mismatch runs do not record the overshoot, so how far the tails part during it is not measured. The modulator should not be relied on until 50 us after VDD passes 1.62 V, the point at which the start-up row holds every tail within 1% of its final value.
+On the 100 us ramp the timer runs while VDD is still rising, so the tails start once VDD passes 0.8 to 0.9 V, 40 to 57 us into the ramp, and peak 10 to 16 us later with VDD at 1.0 to 1.15 V. They overshoot by 3.8 to 10.1% (10.1% at ff_hot, code 15) and are within 1% of their final value 53 to 74 us after the ramp starts, before VDD reaches 1.62 V at every corner. The overshoot figures are the startup bench's overshoot_pct, and the times are read from the curves of the same runs. No row limits the overshoot.
+
+A multiplier biased by these tails sees up to about 1.1 times its tail current on a slow supply ramp. Its gain and the drop across its loads follow the tail, so its output common mode moves with them. All four tails come from one mirror and move together (in the runs above, which have no mismatch, the four overshoots agree within 0.004 points), so the I/Q ratio, which sets the delay, moves much less than the amplitude. The mismatch runs do not record the overshoot, so how far the tails part during it is not measured. The modulator should not be relied on until 50 us after VDD passes 1.62 V, the point at which the start-up row holds every tail within 1% of its final value.
 
 Curves
 ------

@@ -2,6 +2,7 @@
 
 import argparse
 import resource
+import statistics
 import subprocess
 import sys
 import time
@@ -63,12 +64,66 @@ def table(rows):
     return "\n".join(lines + [rule])
 
 
+def run_seconds(folder):
+    """Seconds from the first to the last file written in one run's folder."""
+    times = [path.stat().st_mtime for path in Path(folder).rglob("*") if path.is_file()]
+    if len(times) < 2:
+        raise RuntimesError(f"{folder}: {len(times)} files, too few to time the run")
+    return max(times) - min(times)
+
+
+def case_folders(spec):
+    """Folders of the runs of each bench under a spec folder, by bench."""
+    if not spec.is_dir():
+        raise RuntimesError(f"{spec} is missing")
+    benches = {bench.name: [case for case in sorted(bench.iterdir()) if case.is_dir()]
+               for bench in sorted(spec.iterdir()) if bench.is_dir()}
+    if not benches:
+        raise RuntimesError(f"{spec} holds no bench")
+    for bench, cases in benches.items():
+        if not cases:
+            raise RuntimesError(f"{spec / bench} holds no run")
+    return benches
+
+
+def folder_times(run):
+    """(name, runs, least, median, greatest and total seconds) of each bench and planted fault of a sign-off run folder."""
+    run = Path(run)
+    groups = list(case_folders(run / "spec").items())
+    if (run / "faults").is_dir():
+        for fault in sorted(path for path in (run / "faults").iterdir() if path.is_dir()):
+            benches = case_folders(fault / "run/spec")
+            groups.append((f"fault {fault.name} ({', '.join(benches)})", [case for cases in benches.values() for case in cases]))
+
+    rows = []
+    for name, cases in groups:
+        seconds = [run_seconds(case) for case in cases]
+        rows.append((name, len(seconds), min(seconds), statistics.median(seconds), max(seconds), sum(seconds)))
+    return rows
+
+
+def folder_table(rows):
+    """A Markdown table of folder_times rows."""
+    lines = ["| Bench | Runs | Seconds a run (least, median, greatest) | Seconds in all |", "|---|---|---|---|"]
+    lines += [f"| {name} | {runs} | {least:.0f}, {median:.0f}, {greatest:.0f} | {total:.0f} |"
+              for name, runs, least, median, greatest, total in rows]
+    return "\n".join(lines)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("config", nargs="?", default="signoff/reuref.toml")
     parser.add_argument("-j", type=int, default=8, help="cores that signoff may use")
     parser.add_argument("--out", type=Path, default=ROOT / "build/runtimes")
+    parser.add_argument("--folders", type=Path, metavar="RUN",
+                        help="run nothing, and read each run's time from the file times of a sign-off run folder")
     arguments = parser.parse_args(argv)
+    if arguments.folders:
+        try:
+            print(folder_table(folder_times(arguments.folders)))
+        except (RuntimesError, OSError) as error:
+            sys.exit(f"runtimes: {error}")
+        return
     arguments.out.mkdir(parents=True, exist_ok=True)
 
     rows = []

@@ -1,4 +1,5 @@
 import importlib.util
+import os
 from pathlib import Path
 
 import pytest
@@ -53,3 +54,53 @@ def test_timed_keeps_a_finished_run_with_a_missed_row(tmp_path):
     crashed = "print('row x, missed'); raise SystemExit(1)"
     with pytest.raises(runtimes.RuntimesError, match="exited with 1"):
         runtimes.timed(["python3", "-c", crashed], tmp_path / "crashed.log")
+
+
+def write_run(folder, times):
+    """A file for each mtime in times, in a new run folder."""
+    folder.mkdir(parents=True)
+    for index, mtime in enumerate(times):
+        path = folder / f"file{index}.txt"
+        path.write_text("x")
+        os.utime(path, (mtime, mtime))
+
+
+@pytest.mark.parametrize("order", [(30, 10), (10, 30)])
+def test_folder_times_of_benches_and_faults(tmp_path, order):
+    write_run(tmp_path / "spec/trim/tt_vdd_1.62", [1000, 1000 + order[0]])
+    write_run(tmp_path / "spec/trim/tt_vdd_1.98", [2000, 2005, 2000 + order[1]])
+    write_run(tmp_path / "spec/loop/tt", [500, 502])
+    write_run(tmp_path / "faults/miller/run/spec/loop/tt", [700, 706])
+    write_run(tmp_path / "faults/miller/run/spec/loop/ff_hot", [700, 703])
+    rows = {row[0]: row[1:] for row in runtimes.folder_times(tmp_path)}
+    assert rows["trim"] == (2, 10, 20, 30, 40)
+    assert rows["loop"] == (1, 2, 2, 2, 2)
+    assert rows["fault miller (loop)"] == (2, 3, 4.5, 6, 9)
+    text = runtimes.folder_table(runtimes.folder_times(tmp_path))
+    assert "| trim | 2 | 10, 20, 30 | 40 |" in text.splitlines()
+
+
+def test_folder_times_refuse_missing_and_empty_runs(tmp_path):
+    with pytest.raises(runtimes.RuntimesError, match="missing"):
+        runtimes.folder_times(tmp_path)
+    (tmp_path / "spec/trim").mkdir(parents=True)
+    with pytest.raises(runtimes.RuntimesError, match="holds no run"):
+        runtimes.folder_times(tmp_path)
+    write_run(tmp_path / "spec/trim/tt", [100])
+    with pytest.raises(runtimes.RuntimesError, match="too few"):
+        runtimes.folder_times(tmp_path)
+
+
+def test_folder_times_refuse_a_fault_without_runs(tmp_path):
+    write_run(tmp_path / "spec/loop/tt", [500, 502])
+    (tmp_path / "faults/miller").mkdir(parents=True)
+    with pytest.raises(runtimes.RuntimesError, match="missing"):
+        runtimes.folder_times(tmp_path)
+
+
+def test_main_prints_folder_times_or_fails(tmp_path, capsys):
+    write_run(tmp_path / "spec/loop/tt", [500, 503])
+    runtimes.main(["--folders", str(tmp_path)])
+    assert "| loop | 1 | 3, 3, 3 | 3 |" in capsys.readouterr().out
+    with pytest.raises(SystemExit, match="runtimes: .*missing"):
+        runtimes.main(["--folders", str(tmp_path / "none")])

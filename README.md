@@ -41,10 +41,10 @@ The top, netlist/reuref.spice, instantiates the seven leaves and nothing else. T
 
 reuref_ptat and reuref_mirror are drawn in common centroid by layout/reuref_layout.py with KLayout's klayout.db on the kit's layers (`make gds`), and each is signed off on its own (signoff/reuref_ptat.toml and signoff/reuref_mirror.toml: DRC in the kit's KLayout deck and Magic's full rules, LVS, and one row on the block alone). doc/layout.rst describes the patterns and the computed rail drops.
 
-| Cell | Size | Own row | Worst over tt, ss_cold, ff_hot (extracted) |
+| Cell | Size | Own row | Worst over tt, ss_cold, ff_hot (extracted, run of the results below) |
 |---|---|---|---|
 | reuref_ptat | 78.95 x 116.5 um (9,198 um2) | core_line, I_P from 1.62 to 1.98 V, within +-0.5% | 0.297% (ss_cold) |
-| reuref_mirror | 214.9 x 79.65 um (17,117 um2) | mirror_gain, each tail against the input at 0.5 and 1.2 V, within +-0.5% | 0.046% (ff_hot) |
+| reuref_mirror | 262.9 x 73.65 um (19,363 um2) | mirror_gain, each tail against the input at 0.5 and 1.2 V, within +-0.5% | 0.076% (ff_hot) |
 
 ![reuref_ptat](doc/img/reuref_ptat.png)
 
@@ -99,39 +99,47 @@ reuref/model.py writes each tail as I_tail = G (a I_P + b I_C), I_P = n V_T ln(8
 
 ## Results
 
-Figures are from `signoff run signoff/reuref.toml` on commit 5df19e9 (its spec/table.md, the run that made the datasheet's table and curves), with reuref_ptat and reuref_mirror extracted from their layout and the other five blocks as schematics. signoff labels such a mixed run "on the schematic". The corners are tt (27 C, 1.8 V), ss_cold (ss, -20 C, 1.62 V, high resistance and capacitance) and ff_hot (ff, 85 C, 1.98 V, low resistance and capacitance), and the mismatch rows use 30 fixed-seed samples at tt.
+Figures are from `signoff run signoff/reuref.toml` in the .ci/run of commit 76de84e on a clean clone (its spec/table.md, the run that made the datasheet's table and curves), with reuref_ptat and reuref_mirror extracted from their layout and the other five blocks as schematics. signoff labels such a mixed run "on the schematic". The corners are tt (27 C, 1.8 V), ss_cold (ss, -20 C, 1.62 V, high resistance and capacitance) and ff_hot (ff, 85 C, 1.98 V, low resistance and capacitance), and the mismatch rows use 30 fixed-seed samples at tt. The run ended in SIGNOFF OPEN: 26 of the 27 items of its spec check passed, trim_reach stayed open, and its four planted faults were caught.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| function_typical, tail after power-up | +-5% | -0.97% | tt | met |
-| function, tail after power-up | +-5% | -0.97% | tt | met |
-| accuracy, branch after trim | +-5% | -1.36% | tt, 1.62 V | met |
-| accuracy_mismatch | +-5% | -1.60% | tt, 1.62 V, sample 22 | met |
-| matching, worst pair | 1.5% | 0.54% | tt, sample 26 | met |
-| drift, box method | 250 ppm/C | 37 ppm/C | ff_hot, 1.62 V | met (also the 100 ppm/C stretch row) |
+| function_typical, tail after power-up | +-5% | -0.98% | tt | met |
+| function, tail after power-up | +-5% | -0.98% | tt | met |
+| accuracy, branch after trim | +-5% | -1.38% | tt, 1.62 V | met |
+| accuracy_mismatch | +-5% | -1.63% | tt, 1.62 V, sample 26 | met |
+| matching, worst pair | 1.5% | 0.54% | tt, sample 5 | met |
+| drift, box method | 250 ppm/C | 39 ppm/C | ff_hot, 1.62 V | met (also the 100 ppm/C stretch row) |
 | trim_span | at least 16% | 16.09% | ss_cold, 1.98 V | met |
-| trim_step | 0 to 2.2% | 2.156% | ff_hot, 1.62 V | met |
-| trim_step_mismatch | 0 to 2.2% | 2.172% | tt, 1.62 V, sample 18 | met |
+| trim_step | 0 to 2.2% | 2.155% | ff_hot, 1.62 V | met |
+| trim_step_mismatch | 0 to 2.2% | 2.172% | tt, 1.98 V, sample 27 | met |
 | spread_before_trim (reported) | none | -10.6 to 18.0% | ss_cold, ff_hot | reported |
-| spread_before_trim_mismatch (reported) | none | -1.4 to 3.7% | tt samples | reported |
-| supply_ripple | 1% | 0.32% | ff_hot, AC sweep at 500 MHz | met |
+| spread_before_trim_mismatch (reported) | none | -1.7 to 2.6% | tt samples | reported |
+| supply_ripple | 1% | 0.30% | ff_hot, AC sweep at 500 MHz | met |
 | startup | +-1% | 0.000% | every corner and code | met |
-| phase_margin | at least 50 deg | 71.7 deg | ff_hot, code 0, 85 C, 1.62 V | met |
+| phase_margin | at least 50 deg | 71.1 deg | ff_hot, code 0, 85 C, 1.62 V | met |
 | supply_current | 520 uA | 405 uA | tt, code 15 | met |
-| noise_stretch (stretch) | 0.1% | 0.114% | ff_hot | missed, gates nothing |
-| startup_release (project) | 0.1% of I_P | 3.5e-5% | ff_hot, code 0 | met |
+| noise_stretch (stretch) | 0.1% | 0.098% | ff_hot | met |
+| startup_release (project) | 0.1% of I_P | 3.4e-5% | ff_hot, code 0 | met |
 | trim_reach (project) | at least 5.5% | 2.18% | ff_hot, 1.62 V | out of reach, open |
-| model_agreement, model against transistors | +-1.5% | -0.029% | ff_hot | met |
+| model_agreement, model against transistors | +-1.5% | +0.027% | ff_hot | met |
 | logic_bench, failed searches | 0 | 0 of 604 | tt (Icarus) | met |
 | logic_reset, unknown outputs | 0 | 0 | tt (Icarus) | met |
 | flow_violations | 0 | 0 | stock flow | met |
 | flow_setup_slack | at least 0 ns | 77.5 ns | slow corner | met |
 | flow_hold_slack | at least 0 ns | 0.104 ns | fast corner | met |
 | logic_code (project), logic's code less the rule's | 0 | 0 | every corner | met |
+| output_capacitance (reported) | none | 45 to 68 fF | tt, ff_hot | reported |
+| pd_current (project) | 1 uA | 0.218 uA | ff_hot, code 0 | met |
+| pd_tail_leakage (project) | 10 nA | 0.40 nA | ff_hot, code 15 | met |
+| wake (project) | 10 us | 5.11 us | ss_cold, code 0, power-up with PD high | met |
+| wake_overshoot (project) | 10% | 6.19% | ss_cold, code 0, PD held 15 ns | met |
+| wake_rises (project) | 1 | 1 | every corner, code and case | met |
 
-On the 1 us ramp the tails overshoot their final value by 25 to 46% for about 2 us after power-up (46% at ss_cold, code 15), and on the 100 us ramp by 4 to 14%, from the start-up bench's overshoot_pct in the same run. No row limits it.
+Two design targets of the power-down mode are missed, though their rows are met. The wake takes 4.5 to 5.1 us at ss_cold against the 5 us target, 5.11 us after a power-up with PD high at code 0. The overshoot after a wake is under 0.7% in every case but the 15 ns PD pulse at ss_cold, which only dips the tails and lets them overshoot by 6.2% against the 2% target. The power-down current meets its target at tt (7.7 nA against 0.1 uA), and is 0.218 uA at ff_hot, about half of it the leakage of the trim pin buffers.
 
-trim_reach asks the end codes to reach three sigma of the untrimmed mismatch past 50 uA beyond the resistor corners. The untrimmed sigma is now about 0.95% (doc/mismatch.rst), and the resistor corner takes about 14% of the 16% trim range, so three attempts (doc/records/) left it out of reach, and it stays printed as unmet. The crossed corners (doc/crossed_corners.rst, `make crossed`, not in CI) hold every other row that their benches judge. The open items, with their reasons, are listed in signoff/pending, which CI prints.
+The tails rise once at power-up, because the release timer holds the mirror's gate line until the core and the error amplifier have settled. From the start-up bench's overshoot_pct in the same run, they overshoot their final value by 0.25 to 1.1% on the 1 us ramp and by 3.8 to 10.1% on the 100 us ramp, where they start while VDD is still at 0.8 to 0.9 V and peak 10 to 16 us later, with VDD at 1.0 to 1.15 V. No row limits it.
+
+trim_reach asks the end codes to reach three sigma of the untrimmed mismatch past 50 uA beyond the resistor corners. The untrimmed sigma is now about 0.95% (doc/mismatch.rst), and the resistor corner takes about 14% of the 16% trim range, so three attempts (doc/records/) left it out of reach, and it stays printed as unmet. The crossed corners (doc/crossed_corners.rst, `make crossed`, not in CI) were run on an older design and are marked so there. The open items, with their reasons, are listed in signoff/pending, which CI prints.
 
 ## Use
 
@@ -145,7 +153,7 @@ The tests of the project's own measurements and tools (trim rule, span and step,
 
     make test
 
-`make sim BENCH=wake CORNER=ss_cold` runs one bench at one corner, and `make signoff` runs the whole sign-off. `make runtimes` runs every bench and then the planted faults one after another on 8 cores and prints the wall and CPU time of each (doc/runtimes.py, about half an hour). `make logic` runs the trim-search bench and reset test in Icarus, and `make flow` the stock OpenROAD flow (about 2 minutes). `make datasheet` redraws the datasheet's curves and table from the last sign-off run in build/signoff/reuref. `make gds` draws the two layouts into build/gds, which the sign-off needs, and `make layout-png` redraws their pictures in doc/img.
+`make sim BENCH=wake CORNER=ss_cold` runs one bench at one corner, and `make signoff` runs the whole sign-off. `make runtimes` runs every bench and then the planted faults one after another on 8 cores and prints the wall and CPU time of each (doc/runtimes.py, about half an hour), and `python3 doc/runtimes.py --folders RUN` reads the time of each run from the folders of a sign-off run. `make logic` runs the trim-search bench and reset test in Icarus, and `make flow` the stock OpenROAD flow (about 2 minutes). `make datasheet` redraws the datasheet's curves and table from the last sign-off run in build/signoff/reuref. `make gds` draws the two layouts into build/gds, which the sign-off needs, and `make layout-png` redraws their pictures in doc/img.
 
 Two longer runs are kept out of CI, and their results are recorded in doc/: `make contributors` measures the mismatch contributors of the untrimmed tail (doc/mismatch.rst and doc/mismatch_contributors.csv, about 2 minutes), and `make crossed` runs the benches at eight crossed corners (doc/crossed_corners.rst, about 9 minutes on 8 cores). `make model-parameters` runs the model bench at the three corners and writes reuref/model_parameters.csv (about 2 minutes), and `make yield` uses it for the after-trim error of 1,000 dies a corner and the delay error (doc/yield.rst and doc/model.rst, under a minute). `python3 -m reuref.model table PATH` writes the trim table that the logic bench reads.
 
@@ -155,23 +163,29 @@ The project needs ngspice 45 with libngspice and its d_cosim code model for Icar
 
 ## Run times
 
-A whole .ci/run on a clean clone with HOME unset took 12.3 minutes of wall time on 8 cores, 571 s of it for the rows of signoff/reuref.toml and 130 s for its three planted faults. Its figures equal those of the sign-off on commit 5df19e9 (the same spec/table.md), which took 9.9 minutes and 53 CPU-minutes alone. The two drawn cells take under 20 s each. The seconds below are read from the run folders' file times in that run.
+The .ci/run of commit 76de84e on a clean clone with HOME empty took 15.4 minutes of wall time and 87.3 CPU-minutes on 8 cores (the children's user and system time that .ci/run prints at its end). Of that, the set-up, `make tails` and `make test` took about 2.5 minutes, signoff/reuref.toml 12.5 minutes (592 s for its rows and 158 s for its four planted faults), and the configurations of the two drawn cells 22 s (reuref_mirror) and 17 s (reuref_ptat). The table is read from the file times of that run's folders by `python3 doc/runtimes.py --folders build/signoff/reuref`. Each run is timed from the first to the last file written in its folder, with up to eight runs sharing the cores, so a run takes longer here than alone. A planted fault reruns its bench at every corner.
 
-| Bench | Runs | Seconds a run |
-|---|---|---|
-| trim | 99 (9 corner runs, 90 mismatch runs) | about 25 |
-| tails (two transients, the first with the logic) | 3 | about 55 |
-| model | 3 | 35 to 46 |
-| logic | 1 | 2 |
-| flow | 1 | about 100 |
-| psrr | 3 | 70 |
-| startup | 6 | 12 |
-| loop | 24 | 3 |
-| match | 30 | 2 |
-| noise | 3 | 8 |
-| supply | 2 | 4 |
+| Bench | Runs | Seconds a run (least, median, greatest) | Seconds in all |
+|---|---|---|---|
+| admittance | 3 | 10, 12, 13 | 35 |
+| flow | 1 | 163, 163, 163 | 163 |
+| logic | 1 | 4, 4, 4 | 4 |
+| loop | 24 | 3, 5, 7 | 116 |
+| match | 30 | 3, 4, 4 | 107 |
+| model | 3 | 43, 47, 56 | 145 |
+| noise | 3 | 16, 18, 18 | 51 |
+| psrr | 3 | 173, 175, 194 | 543 |
+| startup | 6 | 23, 27, 32 | 161 |
+| supply | 2 | 9, 9, 9 | 18 |
+| tails (two transients, the first with the logic) | 3 | 119, 124, 135 | 378 |
+| trim | 99 | 15, 23, 34 | 2296 |
+| wake | 6 | 41, 62, 71 | 344 |
+| fault ctat_copies_twelve (trim) | 9 | 20, 26, 31 | 226 |
+| fault isum_clamp_with_core (wake) | 6 | 36, 51, 61 | 297 |
+| fault miller_quarter_size (loop) | 24 | 3, 5, 6 | 116 |
+| fault settle_wait_short (logic) | 1 | 3, 3, 3 | 3 |
 
-ngspice runs the kit's models in its HSPICE mode, as signoff does, and in that mode every point of a dc sweep is solved from scratch with gmin stepping, which is why the trim bench dominates. On a 2-core machine the whole run should take about 30 minutes, estimated from the CPU time and not measured.
+ngspice runs the kit's models in its HSPICE mode, as signoff does, where every operating point starts from the junction guess, so the trim bench, with 99 runs of many operating points, is still the largest share. On a 2-core machine the whole run would take at least 44 minutes (87 CPU-minutes over two cores), an estimate that was not measured. `make runtimes` times each bench alone, one after another.
 
 ## Documents
 
