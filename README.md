@@ -139,7 +139,7 @@ Two design targets of the power-down mode are missed, though their rows are met.
 
 The tails rise once at power-up, because the release timer holds the mirror's gate line until the core and the error amplifier have settled. From the start-up bench's overshoot_pct in the same run, they overshoot their final value by 0.25 to 1.1% on the 1 us ramp and by 3.8 to 10.1% on the 100 us ramp, where they start while VDD is still at 0.8 to 0.9 V and peak 10 to 16 us later, with VDD at 1.0 to 1.15 V. No row limits it.
 
-trim_reach asks the end codes to reach three sigma of the untrimmed mismatch past 50 uA beyond the resistor corners. The untrimmed sigma is now about 0.95% (doc/mismatch.rst), and the resistor corner takes about 14% of the 16% trim range, so three attempts (doc/records/) left it out of reach, and it stays printed as unmet. The crossed corners (doc/crossed_corners.rst, `make crossed`, not in CI) were run on an older design and are marked so there. The open items, with their reasons, are listed in signoff/pending, which CI prints.
+trim_reach asks the end codes to reach three sigma of the untrimmed mismatch past 50 uA beyond the resistor corners. The untrimmed sigma is now about 0.95% (doc/mismatch.rst), and the resistor corner takes about 14% of the 16% trim range, so three attempts (doc/records/) left it out of reach, and it stays printed as unmet. At eight crossed corners (doc/crossed_corners.rst, `make crossed` on the netlists of commit 76de84e, not in CI) every other row that the loop, startup, tails, psrr and trim benches judge holds. The open items, with their reasons, are listed in signoff/pending, which CI prints.
 
 ## Use
 
@@ -155,7 +155,7 @@ The tests of the project's own measurements and tools (trim rule, span and step,
 
 `make sim BENCH=wake CORNER=ss_cold` runs one bench at one corner, and `make signoff` runs the whole sign-off. `make runtimes` runs every bench and then the planted faults one after another on 8 cores and prints the wall and CPU time of each (doc/runtimes.py, about half an hour), and `python3 doc/runtimes.py --folders RUN` reads the time of each run from the folders of a sign-off run. `make logic` runs the trim-search bench and reset test in Icarus, and `make flow` the stock OpenROAD flow (about 2 minutes). `make datasheet` redraws the datasheet's curves and table from the last sign-off run in build/signoff/reuref. `make gds` draws the two layouts into build/gds, which the sign-off needs, and `make layout-png` redraws their pictures in doc/img.
 
-Two longer runs are kept out of CI, and their results are recorded in doc/: `make contributors` measures the mismatch contributors of the untrimmed tail (doc/mismatch.rst and doc/mismatch_contributors.csv, about 2 minutes), and `make crossed` runs the benches at eight crossed corners (doc/crossed_corners.rst, about 9 minutes on 8 cores). `make model-parameters` runs the model bench at the three corners and writes reuref/model_parameters.csv (about 2 minutes), and `make yield` uses it for the after-trim error of 1,000 dies a corner and the delay error (doc/yield.rst and doc/model.rst, under a minute). `python3 -m reuref.model table PATH` writes the trim table that the logic bench reads.
+Two longer runs are kept out of CI, and their results are recorded in doc/: `make contributors` measures the mismatch contributors of the untrimmed tail (doc/mismatch.rst and doc/mismatch_contributors.csv, about 2 minutes), and `make crossed` runs the benches at eight crossed corners (doc/crossed_corners.rst, about 21 minutes on 8 cores). `make model-parameters` runs the model bench at the three corners and writes reuref/model_parameters.csv (about 2 minutes), and `make yield` uses it for the after-trim error of 1,000 dies a corner and the delay error (doc/yield.rst and doc/model.rst, under a minute). `python3 -m reuref.model table PATH` writes the trim table that the logic bench reads.
 
 ## Tools
 
