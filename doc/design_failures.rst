@@ -169,6 +169,8 @@ ISUM clamp that jolted the tails on entry
 
 At W 4 the ISUM clamp pulled the mirror's gates down so fast when PD rose that their overlap dragged the main devices' drains, and the tails jumped by 20% for a few ns (ff_hot). At W 2 it still holds ISUM under 0.14 V at the kick's peak of about 100 uA, and the jump is gone.
 
+That last claim was wrong. In the sign-off run of commit 76de84e (wake bench, schematic, output saved at the solver's own steps) every tail still jumps by 25 to 35% of its value within 1 us of PD rising, at every corner and code and after every PD length (35% at ss_cold, code 0). The jump is still open.
+
 Leaky power-down logic
 ----------------------
 
@@ -177,12 +179,12 @@ With the Schmitt inverters at L 0.15 they leaked 13 and 27 nA in power-down at f
 Release timer started by PD alone
 ---------------------------------
 
-On the 100 us supply ramp the core starts late, and a timer that ran from PD alone let ISUM go while the core overshot, 29% at ss_cold, code 0 (the start-up without power-down gave 4.6%). The timer now waits while the start-up kick is armed, and the overshoot is 1.8% there.
+On the 100 us supply ramp the core starts late, and a timer that ran from PD alone let ISUM go while the core overshot, 29% at ss_cold, code 0 (the start-up without power-down gave 4.6%). The timer now waits while the start-up kick is armed, and the overshoot was then 1.8% there. In the sign-off run of commit 76de84e, after the later changes to the timer, the 100 us ramp overshoots by 4.2% at ss_cold, code 0, and by up to 10.1% at ff_hot, code 15, where the tails start while VDD is still near 0.8 V (startup bench, overshoot_pct). No row limits it.
 
 Release timer that broke every operating point
 ----------------------------------------------
 
-The first release timer charged its 2 pF up towards run through 1.4 MOhm into a Schmitt inverter. In a DC solution gmin stepping first pulls every node towards VSS, so the timer node had to pass the Schmitt inverter through its hysteresis on the way, and at that fold dynamic gmin stepping, true gmin stepping and source stepping all failed. ngspice then fell back on a transient operating point, short enough to leave ISUM partly clamped, at 2 to 9 of 38 operating points a model run (every tail up to 0.37% off at tt, transistor drift 53 against 24 ppm/C), and a trim run took three times as long. The timer now runs the other way: a PMOS presets it to VDD in power-down, it runs down through 1.16 MOhm towards pdi, and an inverter after the Schmitt inverter keeps hold's sense. In operation the timer node rests at VSS, where gmin stepping pulls it anyway, and no operating point falls back (model runs at all three corners). The wake and the overshoot are as before, 2.8 to 5.0 us and at most 0.66%.
+The first release timer charged its 2 pF up towards run through 1.4 MOhm into a Schmitt inverter. In a DC solution gmin stepping first pulls every node towards VSS, so the timer node had to pass the Schmitt inverter through its hysteresis on the way, and at that fold dynamic gmin stepping, true gmin stepping and source stepping all failed. ngspice then fell back on a transient operating point, short enough to leave ISUM partly clamped, at 2 to 9 of 38 operating points a model run (every tail up to 0.37% off at tt, transistor drift 53 against 24 ppm/C), and a trim run took three times as long. The timer now runs the other way: a PMOS presets it to VDD in power-down, it runs down through 1.16 MOhm towards pdi, and an inverter after the Schmitt inverter keeps hold's sense. In operation the timer node rests at VSS, where gmin stepping pulls it anyway, and no operating point falls back (model runs at all three corners). The wake and the overshoot were as before, 2.8 to 5.0 us and at most 0.66% (2.8 to 5.1 us and at most 0.68% in the sign-off run of commit 76de84e, the 15 ns PD pulse aside).
 
 Wake read on the wrong integration steps
 ----------------------------------------

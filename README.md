@@ -135,7 +135,7 @@ Figures are from `signoff run signoff/reuref.toml` in the .ci/run of commit 76de
 | wake_overshoot (project) | 10% | 6.19% | ss_cold, code 0, PD held 15 ns | met |
 | wake_rises (project) | 1 | 1 | every corner, code and case | met |
 
-Two design targets of the power-down mode are missed, though their rows are met. The wake takes 4.5 to 5.1 us at ss_cold against the 5 us target, 5.11 us after a power-up with PD high at code 0. The overshoot after a wake is under 0.7% in every case but the 15 ns PD pulse at ss_cold, which only dips the tails and lets them overshoot by 6.2% against the 2% target. The power-down current meets its target at tt (7.7 nA against 0.1 uA), and is 0.218 uA at ff_hot, about half of it the leakage of the trim pin buffers.
+Two design targets of the power-down mode are missed, though their rows are met. The wake takes 4.5 to 5.1 us at ss_cold against the 5 us target, 5.11 us after a power-up with PD high at code 0. The overshoot after a wake is under 0.7% in every case but the 15 ns PD pulse at ss_cold, which only dips the tails and lets them overshoot by 6.2% against the 2% target. The power-down current meets its target at tt (7.7 nA against 0.1 uA), and is 0.218 uA at ff_hot, about half of it the leakage of the trim pin buffers. On entry, no row judges the tails yet: in the same run every tail jumps by 25 to 35% of its value for a few ns after PD rises, at every corner and code.
 
 The tails rise once at power-up, because the release timer holds the mirror's gate line until the core and the error amplifier have settled. From the start-up bench's overshoot_pct in the same run, they overshoot their final value by 0.25 to 1.1% on the 1 us ramp and by 3.8 to 10.1% on the 100 us ramp, where they start while VDD is still at 0.8 to 0.9 V and peak 10 to 16 us later, with VDD at 1.0 to 1.15 V. No row limits it.
 
