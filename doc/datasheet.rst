@@ -85,7 +85,7 @@ With PD high every branch is off: the gate lines PBIAS, PCAS and CBIAS are pulle
 
 Note that entering power-down is not clean yet. In run A every tail jumps by 25 to 35% of its value 4 to 10 ns after PD rises, for about 3 to 4 ns, at every corner and code (35% at ss_cold, code 0), before it falls to zero. A multiplier sees this at the end of a burst.
 
-When PD falls the core and the error amplifier start again while ISUM is still held, and a release timer lets ISUM go only once they have settled, about 4.3 us after PD falls at ss_cold, so the tails rise once, with an overshoot under 0.7%. In run A (wake bench, codes 0 and 15, PD held 50 ns to 100 us and a power-up with PD high) the tails settle within 1% of their final value 2.8 to 5.1 us after PD falls. Note that IBIAS is released with the core, and in the first microsecond after PD falls the tail cascodes draw a bump of up to 3.2 uA (8% of the tail at tt, code 0) from the outputs. A PD pulse of 15 ns only dips the tails at ss_cold, where they come back within 1 us with up to 6.2% of overshoot, and runs the whole timer at tt and ff_hot. Every longer pulse runs the whole timer.
+When PD falls the core and the error amplifier start again while ISUM is still held, and a release timer lets ISUM go only once they have settled, so the tails rise once. In run A (wake bench, codes 0 and 15, PD held 50 ns to 100 us and a power-up with PD high) they overshoot by under 0.7% and settle within 1% of their final value 2.8 to 5.1 us after PD falls. After 20 us of power-down they start to rise 2.6 to 4.7 us after PD falls, the latest at ss_cold (the wake curve below). Note that IBIAS is released with the core, and in the first microsecond after PD falls the tail cascodes draw a bump of up to 3.2 uA (8% of the tail at tt, code 0) from the outputs. A PD pulse of 15 ns only dips the tails at ss_cold, where they come back within 1 us with up to 6.2% of overshoot, and runs the whole timer at tt and ff_hot. Note that the widths between the wake bench's cases are not all safe yet: a 16 ns pulse at ss_cold, code 15 makes the tails rise twice (a scratch run of the wake deck on the netlists of run A), while 18 to 30 ns pulses run the whole timer once. Until that is mended, PD pulses should be 50 ns or longer.
 
 Trim
 ----

@@ -204,9 +204,14 @@ No row order that mirrors each branch's pair of units about the row's centre giv
 Tails that rose twice after a short PD pulse
 --------------------------------------------
 
-A review of the power-down mode found that a 50 ns PD pulse at ss_cold took the core down while the release timer was still half preset (XMtset at W 1 needed about 50 ns to fill 2 pF). After PD fell the tails rose to 40% of their value within 0.2 us, fell back to zero when the re-armed kick preset the timer, and rose again at 3.6 us, a microsecond early, and both wake rows still passed. A scan of pulse lengths on the next fix found the same double rise at 14 ns. hold is now a NAND of run, kickb and done, so it rises the moment PD rises or the core is disarmed, and XMtset is W 8, which presets the timer in about 10 ns. Pulses of 10 and 12 ns now only dip the tails (to 14% and 8%), pulses from 14 ns up run the whole timer, and no case rises twice (ss_cold, code 15, scratch runs of the wake deck). The wake bench gained a 15 ns case and counts the rises of each tail, which the project row wake_rises holds to one.
+A review of the power-down mode found that a 50 ns PD pulse at ss_cold took the core down while the release timer was still half preset (XMtset at W 1 needed about 50 ns to fill 2 pF). After PD fell the tails rose to 40% of their value within 0.2 us, fell back to zero when the re-armed kick preset the timer, and rose again at 3.6 us, a microsecond early, and both wake rows still passed. A scan of pulse lengths on the next fix found the same double rise at 14 ns. hold is now a NAND of run, kickb and done, so it rises the moment PD rises or the core is disarmed, and XMtset is W 8, which presets the timer in about 10 ns. Pulses of 10 and 12 ns now only dip the tails (to 14% and 8%), pulses from 14 ns up run the whole timer, and no case rises twice (ss_cold, code 15, scratch runs of the wake deck). That scan missed a width: on the final netlists a 16 ns pulse still makes the tails rise twice (the last note on this page). The wake bench gained a 15 ns case and counts the rises of each tail, which the project row wake_rises holds to one.
 
 Step from code 7 to 8 over 2.2% in the mismatch run
 ---------------------------------------------------
 
 With the power-down devices and the longer mirror units in the netlist, the kit drew other mismatch values for every sample, and sample 7 of the tt mismatch run stepped 2.204% from code 7 to 8 at 1.62 V, against 2.17% at most before (trim_step_mismatch, 2.2% at most). The steps of that die ran from 2.11 to 2.20%, which is the DNL of the binary legs and not a common shift: the step from 7 to 8 is the bit 3 leg less the three lower legs, so one unit's mismatch counts about eight times in it. Over the 30 samples that step had a sigma of about 0.025 points on a nominal 2.155%, so a die over 2.2% was about an even chance. Each DAC's bit 3 leg is now two strings of two units in parallel, the same conductance at four times the area, which halves its share.
+
+Tails that rose twice after a 16 ns PD pulse
+--------------------------------------------
+
+The wake bench holds the 15 ns pulse, but the widths next to it were not proved. In scratch runs of the wake deck taken from the sign-off run of commit 76de84e (ss_cold, code 15, schematic), with its second pulse set to 16, 18, 20, 25 and 30 ns, the 16 ns pulse took the core down while the release timer was still being preset, and every tail rose twice (wake_rises 2, with wake and wake_overshoot still met). From 18 ns up the tails rose once. The cause is the race between PD and the timer's preset that a fixed grid of widths cannot rule out. It is not mended yet. The fix planned is an RC filter on PD in front of the Schmitt inverter and an internal PD that stays asserted until the timer is fully preset, with a bench that finds the boundary between ignored and taken pulses by bisection at every corner.

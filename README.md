@@ -81,7 +81,7 @@ The tails bench runs the logic in ngspice through d_cosim (Icarus) on the whole 
 
 PD high turns every branch off. reuref_startup holds PBIAS, PCAS and CBIAS at VDD and the core's gate NGATE at VSS, cuts the start-up kick's pull-up and holds the kick at VSS, and clamps the mirror's gate line ISUM and the tail cascodes' gate line IBIAS to VSS. The trim pins keep their code. PD goes through a Schmitt inverter, so a slow edge switches once.
 
-When PD falls the line clamps and the kick are released, the core and the CTAT loop start again, and IBIAS follows at once. ISUM stays clamped by hold, the NAND of run, kickb and a release timer's output, until the timer has run down about 4.3 us later (ss_cold), so the overshoot of the core and the loop goes into the clamp and the tails rise once. The timer is a 2 pF MIM capacitor preset to VDD in power-down and run down through 1.16 MOhm of res_high_po into a Schmitt inverter, and it is held preset while the kick is armed, so on a slow supply ramp it counts from the moment the core starts. It runs towards VSS, where gmin stepping pulls every node, so no operating point has to take the Schmitt inverter through its hysteresis. The line clamps are slow (PBIAS reaches VDD within 5 us), so that a PD pulse too short to preset the timer (under about 15 ns) only dips the tails.
+When PD falls the line clamps and the kick are released, the core and the CTAT loop start again, and IBIAS follows at once. ISUM stays clamped by hold, the NAND of run, kickb and a release timer's output, until the timer has run down, so the overshoot of the core and the loop goes into the clamp and the tails rise once. In the sign-off run of commit 76de84e (wake bench, 20 us of power-down) the tails start to rise 2.6 to 4.7 us after PD falls, the latest at ss_cold. The timer is a 2 pF MIM capacitor preset to VDD in power-down and run down through 1.16 MOhm of res_high_po into a Schmitt inverter, and it is held preset while the kick is armed, so on a slow supply ramp it counts from the moment the core starts. It runs towards VSS, where gmin stepping pulls every node, so no operating point has to take the Schmitt inverter through its hysteresis. The line clamps are slow (W 0.42 L 4), so that a PD pulse too short to preset the timer (under about 15 ns) only dips the tails. Widths between the bench's cases are not all safe yet: a 16 ns pulse at ss_cold, code 15 races the timer's preset and the tails rise twice (doc/design_failures.rst), so PD pulses should be 50 ns or longer for now.
 
 The wake bench (benches/wake.sp) runs at every corner and at codes 0 and 15 through a power-up with PD high and PD pulses of 15 ns, 50 ns, 200 ns, 2 us, 20 us and 100 us, and prints the figures of the project rows below. The final value of each tail is its mean over the last 5 us of the run, 20 us after the last wake.
 
@@ -139,7 +139,7 @@ Two design targets of the power-down mode are missed, though their rows are met.
 
 The tails rise once at power-up, because the release timer holds the mirror's gate line until the core and the error amplifier have settled. From the start-up bench's overshoot_pct in the same run, they overshoot their final value by 0.25 to 1.1% on the 1 us ramp and by 3.8 to 10.1% on the 100 us ramp, where they start while VDD is still at 0.8 to 0.9 V and peak 10 to 16 us later, with VDD at 1.0 to 1.15 V. No row limits it.
 
-trim_reach asks the end codes to reach three sigma of the untrimmed mismatch past 50 uA beyond the resistor corners. The untrimmed sigma is now about 0.95% (doc/mismatch.rst), and the resistor corner takes about 14% of the 16% trim range, so three attempts (doc/records/) left it out of reach, and it stays printed as unmet. At eight crossed corners (doc/crossed_corners.rst, `make crossed` on the netlists of commit 76de84e, not in CI) every other row that the loop, startup, tails, psrr and trim benches judge holds. The open items, with their reasons, are listed in signoff/pending, which CI prints.
+trim_reach asks the end codes to reach three sigma of the untrimmed mismatch past 50 uA beyond the resistor corners. The untrimmed sigma is now about 0.9% (doc/mismatch.rst), and the resistor corner takes about 14% of the 16% trim range, so three attempts (doc/records/) left it out of reach, and it stays printed as unmet. At eight crossed corners (doc/crossed_corners.rst, `make crossed` on the netlists of commit 76de84e, not in CI) every other row that the loop, startup, tails, psrr and trim benches judge holds. The open items, with their reasons, are listed in signoff/pending, which CI prints.
 
 ## Use
 
