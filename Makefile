@@ -102,3 +102,34 @@ clean:
 .PHONY: runtimes
 runtimes: $(GDS_FILES)
 	python3 doc/runtimes.py $(CONFIG) -j 8 --out build/runtimes
+
+# every PD pulse width from 0.5 to 60 ns in 0.5 ns steps and ten a decade to 1 us, at tt, ss_cold and
+# ff_hot and codes 0 and 15, outside CI; results in doc/pulse_scan.rst (about 16 minutes at 3 jobs)
+.PHONY: pulse-scan
+PULSE_SCAN_JOBS ?= 6
+PULSE_SCAN_RUN := build/pulse-scan
+PULSE_SCAN_SIM = signoff sim benches/pulse_scan.toml pulse_scan --corner tt,ss_cold,ff_hot -j $(PULSE_SCAN_JOBS) --out $(PULSE_SCAN_RUN)
+
+# signoff sim exits 1 when a pulse is in neither class; the page is written all the same
+pulse-scan: $(GDS_FILES)
+	mkdir -p build
+	status=0; $(PULSE_SCAN_SIM) > $(PULSE_SCAN_RUN).log 2>&1 || status=1; \
+	grep -E '^row|^Not' $(PULSE_SCAN_RUN).log; \
+	python3 doc/pulse_scan.py $(PULSE_SCAN_RUN) doc/pulse_scan.rst --command "$(PULSE_SCAN_SIM)" || exit 1; \
+	exit $$status
+
+# power-down current of every device and leaf at ff_hot, codes 0 and 15, into doc/leakage_table.rst:
+# the leakage bench on the schematics and with the drawn cells extracted, and the wake bench to compare
+# with (about 2 minutes). signoff sim exits with 1 when a wake row misses, which this table does not
+# judge, so the wake run counts once it has printed its last line.
+.PHONY: leakage
+LEAKAGE_RUN := build/leak-table
+LEAKAGE_SIM := signoff sim benches/leakage.toml leakage --corner ff_hot -j 2
+
+leakage: $(GDS_FILES)
+	rm -rf $(LEAKAGE_RUN) $(LEAKAGE_RUN)-extracted $(LEAKAGE_RUN)-wake
+	$(LEAKAGE_SIM) --schematic --out $(LEAKAGE_RUN)
+	$(LEAKAGE_SIM) --out $(LEAKAGE_RUN)-extracted
+	signoff sim $(CONFIG) wake --corner ff_hot -j 2 --out $(LEAKAGE_RUN)-wake > $(LEAKAGE_RUN)-wake.log 2>&1; \
+	  tail -n 1 $(LEAKAGE_RUN)-wake.log | grep -q '^Not a sign-off' || { cat $(LEAKAGE_RUN)-wake.log; exit 1; }
+	python3 doc/leakage.py $(LEAKAGE_RUN) --extracted $(LEAKAGE_RUN)-extracted --wake $(LEAKAGE_RUN)-wake/spec/values.csv

@@ -246,7 +246,7 @@ def sensitivities(work, header_path, cells_path, leaves):
     if abs(again / base - 1) > 1e-7:
         raise SpiceError(f"the mean tail reads {again:g} A at the end, {base:g} A at the start")
     fixture.close()
-    fixture.report_fallbacks()
+    fixture.check_fallbacks()
     return base, found, biases
 
 

@@ -380,7 +380,7 @@ def main():
     fixture.set(supply=other_supply, hold=other_hold)
     other_temperatures, other = fixture.sweep_temperature(trim.COLD, trim.HOT, BLOCK_STEP)
     fixture.close()
-    fixture.report_fallbacks()
+    fixture.check_fallbacks()
 
     found, readings, residual = parameters(corner, supply, code, temperature, header, netlist, folder)
     predicted = model.tails(found, temperatures)

@@ -35,7 +35,7 @@ def main():
     settled = trim.window_mean(time, currents, STOP - WINDOW, STOP)
     before = trim.window_mean(time, currents, STOP - 2 * WINDOW, STOP - WINDOW)
     fixture.close()
-    fixture.report_fallbacks()
+    fixture.check_fallbacks()
 
     print(f"code = {code}")
     print(f"rule_code = {rule_code}")

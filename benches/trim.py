@@ -31,6 +31,10 @@ def main():
     supply = fixture.supply
     figures = []
 
+    # every later operating point starts from this one
+    fixture.tails(code=8, **NOMINAL)
+    fixture.start_here()
+
     # the code at 27 C and 1.8 V, and the end codes there for the reach
     # The run at 1.8 V takes every code there and gives the span and steps at 27 C and 1.8 V. The
     # runs at the other supplies need only the codes that the rule tries and the end codes.
@@ -74,7 +78,7 @@ def main():
     if not np.allclose(again, nominal[8], rtol=1e-6, atol=0):
         raise SpiceError(f"code 8 reads {again} at the end, {nominal[8]} at the start")
     fixture.close()
-    fixture.report_fallbacks()
+    fixture.check_fallbacks()
 
     # curves for the datasheet
     tails = [f"tail{branch}" for branch in range(trim.BRANCHES)]

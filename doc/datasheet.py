@@ -380,15 +380,17 @@ def read_noise(run, corners):
 
 
 def read_wake(run, corners):
-    """Tails around the wake after the 20 us power-down, by corner and code, with PD."""
+    """Tails around the entry into the 20 us power-down and around the wake after it, by edge, corner and
+    code, with PD."""
     curves = {}
     for corner, cases in corner_cases(run, "wake", corners).items():
         for case in cases:
-            path = case.folder / "wake_curve.txt"
-            time, pd, *tails = read_columns(path, ["time", "pd", *TAILS])
-            if not np.all(np.diff(time) > 0) or not time[0] < 0 < time[-1]:
-                raise DatasheetError(f"{path}: time must rise through PD's falling edge at 0")
-            curves[corner, case.at.get("code")] = (time, pd, np.mean(tails, axis=0))
+            for edge, name in (("rise", "wake_entry_curve.txt"), ("fall", "wake_curve.txt")):
+                path = case.folder / name
+                time, pd, *tails = read_columns(path, ["time", "pd", *TAILS])
+                if not np.all(np.diff(time) > 0) or not time[0] < 0 < time[-1]:
+                    raise DatasheetError(f"{path}: time must rise through PD's {'rising' if edge == 'rise' else 'falling'} edge at 0")
+                curves[edge, corner, case.at.get("code")] = (time, pd, np.mean(tails, axis=0))
     return curves
 
 
@@ -449,6 +451,16 @@ CHARACTERISTICS = [
     Characteristic("Wake overshoot", "the same cases", ("wake_overshoot",)),
     Characteristic("Rises of a tail in a wake", "from under 10% to over 25% of its final value, the same cases",
                    ("wake_rises",)),
+    Characteristic("Lowest tail in a wake", "most negative current of any tail after PD falls, the same cases "
+                   "(a sinking tail is positive)", ("wake_lowest_tail",)),
+    Characteristic("Tail peak entering power-down", "first microsecond after PD rises, over the value before, "
+                   "PD held 15 ns to 100 us, codes 0 and 15", ("pd_entry_peak",)),
+    Characteristic("Shortest PD pulse taken", "boundary between ignored and taken pulses by bisection, "
+                   "PD edges of 0.2 ns through 1 kOhm, codes 0 and 15", ("pd_pulse_boundary",)),
+    Characteristic("PD pulses neither ignored nor taken", "the boundary, 0.25 ns either side of it, and 1, 5, 20, "
+                   "100 ns and 1 us", ("pd_pulse_neither",)),
+    Characteristic("ISUM at the kick's peak", "after the shortest PD pulse taken, from the kick's rise to 1 us after it",
+                   ("pd_kick_isum",)),
 ]
 
 # Rows of the run that the table leaves out, each with its reason.
@@ -726,22 +738,26 @@ def plot_noise(path, curves, runs):
 
 
 def plot_wake(path, curves, runs):
-    figure, (pd_axes, tail_axes) = new_figure(2, 1, sharex=True, gridspec_kw={"height_ratios": [1, 2.5]})
-    figure.subplots_adjust(hspace=0.08)
-    order = sorted(curves, key=lambda key: (CORNERS.index(key[0]), str(key[1])))
-    codes = [code for _, code in curves if code is not None]
+    figure, axes = new_figure(2, 2, sharey="row", gridspec_kw={"height_ratios": [1, 2.5], "width_ratios": [1, 2]})
+    figure.subplots_adjust(hspace=0.08, wspace=0.06)
+    codes = [code for _, _, code in curves if code is not None]
     highest_code = max(codes) if codes else None
-    for corner, code in order:
-        time, pd, tail = curves[corner, code]
-        style = "-" if code is None or code == highest_code else "--"
-        label = f"{corner}, code {code:g}" if code is not None else corner
-        pd_axes.plot(time * 1e6, pd, style, color=COLORS[corner], linewidth=0.9)
-        tail_axes.plot(time * 1e6, tail * 1e6, style, color=COLORS[corner], label=label)
-    pd_axes.set_ylabel("PD (V)")
-    pd_axes.set_title("Wake after 20 us of power-down, mean of four tails")
-    tail_axes.set_xlabel("Time from PD falling (us)")
-    tail_axes.set_ylabel("Tail (uA)")
-    tail_axes.legend(ncol=3, loc="upper center", bbox_to_anchor=(0.5, -0.3))
+    for column, (edge, title, label) in enumerate((("rise", "Entry", "Time from PD rising (us)"),
+                                                    ("fall", "Wake after 20 us of power-down", "Time from PD falling (us)"))):
+        pd_axes, tail_axes = axes[0, column], axes[1, column]
+        order = sorted((key for key in curves if key[0] == edge), key=lambda key: (CORNERS.index(key[1]), str(key[2])))
+        for _, corner, code in order:
+            time, pd, tail = curves[edge, corner, code]
+            style = "-" if code is None or code == highest_code else "--"
+            name = f"{corner}, code {code:g}" if code is not None else corner
+            pd_axes.plot(time * 1e6, pd, style, color=COLORS[corner], linewidth=0.9)
+            tail_axes.plot(time * 1e6, tail * 1e6, style, color=COLORS[corner], label=name)
+        pd_axes.set_title(f"{title}, mean of four tails")
+        pd_axes.tick_params(labelbottom=False)
+        tail_axes.set_xlabel(label)
+    axes[0, 0].set_ylabel("PD (V)")
+    axes[1, 0].set_ylabel("Tail (uA)")
+    axes[1, 1].legend(ncol=3, loc="upper center", bbox_to_anchor=(0.25, -0.3))
     figure.subplots_adjust(bottom=0.3)
     save(figure, path, runs)
 

@@ -169,7 +169,7 @@ ISUM clamp that jolted the tails on entry
 
 At W 4 the ISUM clamp pulled the mirror's gates down so fast when PD rose that their overlap dragged the main devices' drains, and the tails jumped by 20% for a few ns (ff_hot). At W 2 it still holds ISUM under 0.14 V at the kick's peak of about 100 uA, and the jump is gone.
 
-That last claim was wrong. In the sign-off run of commit 76de84e (wake bench, schematic, output saved at the solver's own steps) every tail still jumps by 25 to 35% of its value within 1 us of PD rising, at every corner and code and after every PD length (35% at ss_cold, code 0). The jump is still open.
+That last claim was wrong. In the sign-off run of commit 76de84e (wake bench, schematic, output saved at the solver's own steps) every tail still jumps by 25 to 35% of its value within 1 us of PD rising, at every corner and code and after every PD length (35% at ss_cold, code 0). hold pulled ISUM down at about 10 mV/ns in the same few nanoseconds in which the IBIAS clamp was still cutting the tail cascodes. The clamp keeps W 2, and its gate is now slewed from hold through 500 kOhm and 1 pF, so it stays under its threshold for about 0.1 us, by which time IBIAS is at VSS and the tails are off. The wake bench's new row pd_entry_peak reads 0.01 to 0.13% at the three corners and both codes (schematic runs of the wake bench on the changed startup block, before the final sign-off run).
 
 Leaky power-down logic
 ----------------------
@@ -214,4 +214,19 @@ With the power-down devices and the longer mirror units in the netlist, the kit 
 Tails that rose twice after a 16 ns PD pulse
 --------------------------------------------
 
-The wake bench holds the 15 ns pulse, but the widths next to it were not proved. In scratch runs of the wake deck taken from the sign-off run of commit 76de84e (ss_cold, code 15, schematic), with its second pulse set to 16, 18, 20, 25 and 30 ns, the 16 ns pulse took the core down while the release timer was still being preset, and every tail rose twice (wake_rises 2, with wake and wake_overshoot still met). From 18 ns up the tails rose once. The cause is the race between PD and the timer's preset that a fixed grid of widths cannot rule out. It is not mended yet. The fix planned is an RC filter on PD in front of the Schmitt inverter and an internal PD that stays asserted until the timer is fully preset, with a bench that finds the boundary between ignored and taken pulses by bisection at every corner.
+The wake bench holds the 15 ns pulse, but the widths next to it were not proved. In scratch runs of the wake deck taken from the sign-off run of commit 76de84e (ss_cold, code 15, schematic), with its second pulse set to 16, 18, 20, 25 and 30 ns, the 16 ns pulse took the core down while the release timer was still being preset, and every tail rose twice (wake_rises 2, with wake and wake_overshoot still met). From 18 ns up the tails rose once. The cause is the race between PD and the timer's preset that a fixed grid of widths cannot rule out. PD now passes an RC filter (40 kOhm, 0.15 pF) before the Schmitt inverter, and an internal PD latch holds pdi high until the timer is preset and the ISUM clamp's slewed gate is near the top, so every pulse that passes the filter runs the whole release. The pulse bench finds the boundary between ignored and taken pulses by bisection at every corner and code and judges the widths beside it and a few fixed ones, and the project row pd_pulse_neither counts the pulses that fall in neither class.
+
+Clamp detector that let the kick in early
+-----------------------------------------
+
+The internal PD latch waits for the ISUM clamp's gate before it lets the kick go, so that the clamp can hold the kick's peak. With a plain inverter on the gate the latch let go at about 0.8 V, where the clamp could not yet sink the sum. The kick then came with ISUM at 0.78 V, the tails came back to 27% and fell again, and wake_rises read 2 (tt, code 0, 100 ns PD pulse, scratch run). An inverter with an lvt pfet and a weak nfet switched at 1.6 V at ff_hot but at 1.0 V at ss_cold, where the kick still found ISUM at 0.83 V. The detector now has a diode-connected nfet under its input nfet, so it switches at the higher of VDD less the lvt threshold and two nfet thresholds, about 1.5, 1.4 and 1.8 V at tt, ss_cold and ff_hot. ISUM at the kick's peak is then 0.08 to 0.11 V (100 ns pulses, code 15). A feedback nfet pulls the detector's output to VSS once it has switched, because the diode would otherwise leave it resting near 0.6 V on the next gate.
+
+Wake lengthened by the clamp's slew
+-----------------------------------
+
+Every pulse that passes the filter now holds pdi until the clamp's gate is near the top, about 1 us, and only then does the core restart and the release timer run. After a short pulse the wake is therefore about a microsecond longer than before: 6.3 to 6.6 us at ss_cold against the 5 us target, 4.0 to 5.1 us at tt and 3.2 to 4.3 us at ff_hot (wake bench, schematic runs before the final sign-off run). The slower release adds about 0.3 us after long pulses too. The limit is 10 us.
+
+Tails that still source on a wake
+---------------------------------
+
+The slower release of the ISUM clamp was meant to hold the current that the tails source on a wake under 1 uA. It did not: the most negative tail is still -1.3 to -2.2 uA (wake bench, schematic runs before the final sign-off run), where the review of the power-down mode had found up to about -3 uA at ff_hot, code 15. A run at 2 ns steps (tt, code 15) shows the cause. While ISUM is held and IBIAS is up, the main devices' drains float at about 0.58 V, and as ISUM rises towards the main devices' threshold their forming channels draw electrons from those drains and pump them to 2.3 V. The tails then source for about 5 ns while the drains come back down through the cascodes. Only a much slower release (several microseconds, so a longer wake) would let the main devices' own current keep the drains down. The figure is reported by the row wake_lowest_tail.

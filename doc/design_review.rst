@@ -227,3 +227,38 @@ Once the specification was met, the landed design was read again as a designer w
      - minor
      - The bench saves it, and the post script fails unless it sits at 0.5 V and 1.2 V in its windows.
      - wake; tests/test_wake.py
+
+Clean power-down transitions
+----------------------------
+
+The power-down mode was then driven with PD pulses between the wake bench's cases and read sample by sample, and its sign-off run's own wake data was read again around PD's rising edge (R41 to R44). The plan's fix was read by a second reader who had not seen it before it was built, and after it was built, another reader who had not seen the change worked PD sequences through it with short runs (R50 onwards).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 32 15
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R41
+     - A PD pulse that ends while the release timer is being preset races it. At ss_cold, code 15, a 16 ns pulse let hold fall for a few tens of nanoseconds, the tails rose to about a third, fell back and rose again microseconds later (wake_rises 2), while the bench's 15 ns case passed. Pulses of a few nanoseconds dropped the tails and let them overshoot by up to 28% on return. A grid of widths cannot show the band gone, because any filter's RC moves about 1.7 times over the resistor and capacitor corners.
+     - serious
+     - An RC filter on PD (40 kOhm, 0.15 pF) in front of the Schmitt inverter, and an internal PD latch that holds pdi high until the timer is preset and the ISUM clamp's slewed gate is near the top, so every pulse that passes the filter runs the whole release. The pulse bench finds the boundary between ignored and taken pulses by bisection at every corner and code and judges the widths 0.25 ns either side of it and at 1, 5, 20 and 100 ns and 1 us. A planted fault leaves the filter's capacitor unconnected.
+     - pd_pulse_neither, pd_pulse_boundary; tests/test_pulse.py; make pulse-scan (doc/pulse_scan.rst)
+   * - R42
+     - Entering power-down, every tail jumped by 25 to 35% for a few nanoseconds at every corner and code (the sign-off run of commit 76de84e, wake data within 1 us of PD rising), and a failure note claimed the jump was gone. hold pulled ISUM down at about 10 mV/ns while the IBIAS clamp was still cutting the tail cascodes. Cutting the sum first cannot work, because PCAS, PBIAS and CBIAS also run the core and the CTAT loop.
+     - serious
+     - The ISUM clamp keeps W 2, and its gate is slewed from hold through 500 kOhm and 1 pF. It stays under its threshold until IBIAS is at VSS, and the latch keeps the kick back until the gate is near the top, so the clamp is on before the earliest kick. The failure note is corrected.
+     - pd_entry_peak (10%, design target 2%); the pulse bench prints ISUM at the kick's peak after the shortest pulse taken
+   * - R43
+     - On every wake the tails source current for a moment, up to about 3 uA at ff_hot, code 15.
+     - minor
+     - The clamp's RC lets it go over about 0.4 us. The most negative tail is still -1.3 to -2.2 uA, against a goal of -1 uA: the main devices' floating drains are pumped up by their own forming channels as ISUM rises, and only a release of several microseconds would avoid it (doc/design_failures.rst). Reported, not mended.
+     - wake_lowest_tail (reported)
+   * - R44
+     - The power-down current at ff_hot was 0.22 uA, about 107 nA of it the trim pin buffers, so the 0.1 uA goal needs the rest found device by device.
+     - minor
+     - PLACEHOLDER
+     - pd_current at every corner (1 uA, design target 0.1 uA); the device table in the datasheet (make leakage)

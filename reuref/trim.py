@@ -208,11 +208,12 @@ class Fixture:
         self.code = 0
         self.hold = 0.85
         self.ramp_to = supply
+        self.ramp = ramp
         ramp_text = f"pwl(0 0 {ramp:g} {supply:g})" if ramp else ""
-        deck = FIXTURE.format(header=header, netlist=netlist, top=top, supply=f"{supply:g}", ramp=ramp_text,
-                              loads=LOADS.format(hold=self.hold))
+        self.deck = FIXTURE.format(header=header, netlist=netlist, top=top, supply=f"{supply:g}", ramp=ramp_text,
+                                   loads=LOADS.format(hold=self.hold))
         self.session = Session(log)
-        self.session.load(deck)
+        self.session.load(self.deck)
         self.restarts = 0
 
     @classmethod
@@ -224,10 +225,38 @@ class Fixture:
     def close(self):
         self.session.close()
 
-    def report_fallbacks(self):
-        # Not a failure, but such a point may sit in another state than the one intended.
+    def start_here(self):
+        """Load the deck again with every node set to the operating point last solved, and try
+        Newton's method from there before gmin stepping, with the settings kept.
+
+        With the power-down logic of reuref_startup, gmin stepping from the junction guess takes about
+        370 iterations an operating point (0.5 s at tt), and Newton's method from the last point
+        finds the same one to 1e-10 in a few (16 codes in 1.8 s against 8.1 s). A point that Newton's
+        method misses still falls back on gmin stepping. A fixture with a supply ramp must not, because
+        its transient starts from 0 V.
+        """
+        if self.ramp:
+            raise MeasureError("a fixture with a supply ramp starts its transients from 0 V, not from set nodes")
+        if not self.session.analysed:
+            raise MeasureError("no operating point to start from yet")
+        nodes = {name: self.session.value(name) for name in self.session.vectors() if "#" not in name}
+        ends = self.deck.count("\n.end\n")
+        if not nodes or ends != 1:
+            raise MeasureError(f"{len(nodes)} nodes to set in a fixture with {ends} .end lines")
+        nodeset = ".nodeset " + " ".join(f"v({name})={value:.12g}" for name, value in nodes.items())
+        self.session.command("remcirc")
+        self.session.load(self.deck.replace("\n.end\n", f"\n{nodeset}\n.end\n"))
+        self.session.command("option noopiter=0")
+        self.set(supply=self.supply, code=self.code, hold=self.hold, temperature=self.temperature)
+
+    def check_fallbacks(self):
+        """Fail on any operating point that converged only by ngspice's transient fallback.
+
+        Such a point can leave a latch or a Schmitt inverter in another state than the operating
+        one, and a start-up latch once gave tails 0.9 to 2.3% off that way without a failure.
+        """
         if self.session.fallbacks:
-            print(f"note: {self.session.fallbacks} operating points converged only by ngspice's transient fallback", file=sys.stderr)
+            raise MeasureError(f"{self.session.fallbacks} operating points converged only by ngspice's transient fallback")
         if self.restarts:
             print(f"note: {self.restarts} temperature sweeps ended off the operating point there "
                   f"and were solved one temperature at a time", file=sys.stderr)

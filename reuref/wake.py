@@ -19,6 +19,9 @@ PULSES = 6
 RISE_FROM = 0.10
 RISE_TO = 0.25
 
+# entry into power-down: each tail's peak this long after PD rises, against its mean over as long before
+ENTRY_WINDOW = 1e-6
+
 # held node in the leakage windows, V
 HELD = {"leak_low": 0.5, "leak_high": 1.2}
 HELD_TOLERANCE = 1e-3
@@ -93,6 +96,28 @@ def rises(time, current, start, stop, final, low=RISE_FROM, high=RISE_TO):
             count += 1
             armed = False
     return count
+
+
+def entry_peak_pct(time, current, rise, final, window=ENTRY_WINDOW):
+    """(peak from rise to rise + window - mean over the window before rise) / final x 100.
+
+    The final value stands for the value before, which it equals once a tail has settled, so that a
+    tail that was not running reads as a peak rather than a division by nothing. A tail that only
+    falls reads zero, not a negative peak.
+    """
+    _check_final(final)
+    level = figures.mean_over(time, current, rise - window, rise)
+    _, inside = figures.window(time, current, rise, rise + window)
+    return max(0.0, float((np.max(inside) - level) / final * 100))
+
+
+def lowest_tail(time, tails, start, stop):
+    """The most negative current of any tail between start and stop, and the tail that carries it."""
+    if len(tails) == 0:
+        raise FigureError("no tails")
+    lowest = [float(np.min(figures.window(time, tail, start, stop)[1])) for tail in tails]
+    branch = int(np.argmin(lowest))
+    return lowest[branch], branch
 
 
 def _length_label(seconds):
@@ -172,6 +197,15 @@ def analyse(table, times):
         count = max(rises(time, tail, case.fall, case.end, final) for tail, final in zip(tails, finals))
         results.append(("wake_rises", count, f"after {case.label}"))
 
+    # entry into each power-down, and the most negative tail after each wake, where a sinking tail is positive
+    for case in cases[1:]:
+        for branch, (tail, final) in enumerate(zip(tails, finals)):
+            results.append(("pd_entry_peak_pct", entry_peak_pct(time, tail, case.pd_from, final),
+                            f"tail {branch}, entering {case.label}"))
+    for case in cases:
+        current, branch = lowest_tail(time, tails, case.fall, case.end)
+        results.append(("wake_lowest_tail_ua", current * 1e6, f"tail {branch}, after {case.label}"))
+
     # power-down: supply current and tail leakage, the outputs included in the supply current
     longest = cases[-1]
     for window in ("leak_low", "leak_high"):
@@ -187,11 +221,15 @@ def analyse(table, times):
     return results, cases
 
 
-def curve(table, case, before=1e-6, after=10e-6):
-    """Columns time from PD's falling edge, PD and the four tails, around one case's wake."""
+def curve(table, case, before=1e-6, after=10e-6, edge="fall"):
+    """Columns time from one of PD's edges (fall or rise), PD and the four tails, around one case."""
+    if edge not in ("fall", "rise"):
+        raise FigureError(f"no PD edge {edge!r}")
     time = figures.column(table, "time")
-    shown = (time >= case.fall - before) & (time <= min(case.fall + after, case.end))
+    zero = case.fall if edge == "fall" else case.pd_from
+    stop = min(zero + after, case.end if edge == "fall" else case.fall)
+    shown = (time >= zero - before) & (time <= stop)
     if np.count_nonzero(shown) < 2:
-        raise FigureError(f"no samples around the wake after {case.label}")
-    columns = [time - case.fall, figures.column(table, "v(pd)")] + [-figures.column(table, name) for name in TAILS]
+        raise FigureError(f"no samples around PD's {edge} in the case {case.label}")
+    columns = [time - zero, figures.column(table, "v(pd)")] + [-figures.column(table, name) for name in TAILS]
     return np.column_stack(columns)[shown]

@@ -156,11 +156,17 @@ def test_startup_curves_and_overshoot():
 
 def test_wake_curves_by_corner_and_code():
     curves = datasheet.read_wake(opened(RUN), CORNERS)
-    assert sorted(curves) == sorted((corner, code) for corner in datasheet.CORNERS for code in (0.0, 15.0))
-    time, pd, tail = curves["ss_cold", 15.0]
+    assert sorted(curves) == sorted((edge, corner, code) for edge in ("fall", "rise")
+                                    for corner in datasheet.CORNERS for code in (0.0, 15.0))
+    time, pd, tail = curves["fall", "ss_cold", 15.0]
     assert pd[0] == pytest.approx(1.8) and pd[-1] == 0
     assert tail.max() == pytest.approx((50.5 * 1.005 + 0.015) * 1e-6, rel=1e-9)
     assert tail[-1] == pytest.approx(50.515e-6, rel=1e-9)
+    # the entry: the mean of the four tails jumps 1 uA on the edge, then falls to the leakage
+    time, pd, tail = curves["rise", "tt", 0.0]
+    assert pd[0] == 0 and pd[-1] == pytest.approx(1.8)
+    assert tail.max() == pytest.approx(51.25e-6, rel=1e-9)
+    assert tail[-1] == pytest.approx(0.015e-6, rel=1e-9)
 
 
 def test_admittance_takes_the_highest_tail_at_each_node():
@@ -191,6 +197,9 @@ def test_missing_run_folder_fails(tmp_path):
     (lambda run: (run / "spec/startup/tt_code_15/post.log").write_text("overshoot_pct = 30  tail 0, 1 us ramp\n"),
      "post.log"),
     (lambda run: (run / "spec/wake/tt_code_0/wake_curve.txt").unlink(), "wake_curve.txt"),
+    (lambda run: (run / "spec/wake/ss_cold_code_0/wake_entry_curve.txt").unlink(), "wake_entry_curve.txt"),
+    (lambda run: (run / "spec/wake/tt_code_15/wake_entry_curve.txt").write_text(
+        "time pd tail0 tail1 tail2 tail3\n1e-7 1.8 0 0 0 0\n2e-7 1.8 0 0 0 0\n"), "rising edge"),
     (lambda run: (run / "spec/wake/ff_hot_code_15/wake_curve.txt").write_text(
         "time pd tail0 tail1 tail2 tail3\n1e-6 0 5e-5 5e-5 5e-5 5e-5\n2e-6 0 5e-5 5e-5 5e-5 5e-5\n"), "falling edge"),
     (lambda run: (run / "spec/admittance/tt/admittance_curve.txt").write_text(

@@ -304,6 +304,13 @@ def test_fixture_missing_file(tmp_path):
 
 # Benches end to end on the stand-in
 
+# The trim bench starts its operating points by Newton's method from the nodes set at code 8, which
+# leaves the stand-in's other codes up to 1.6e-6 off and its temperature sweeps up to 1.5e-5 (the
+# whole circuit agrees with points and sweeps from scratch to 5e-10 at ss_cold and ff_hot), and a
+# step or the reach, a difference of two codes, magnifies that to about 2e-5.
+NEWTON = 1e-4
+
+
 def run_bench(name, monkeypatch, capsys, tmp_path, **environment):
     settings = {"SIGNOFF_HEADER": CASES / "trim_header.spice", "SIGNOFF_NETLIST": CASES / "trim_leaves.spice",
                 "SIGNOFF_DIR": tmp_path, "SIGNOFF_VDD": "1.62", "SIGNOFF_TEMP": "40"} | environment
@@ -328,17 +335,17 @@ def test_trim_bench(monkeypatch, capsys, tmp_path):
     # the run at 1.62 V gives the span and steps at its own supply, and the reach at 1.8 V
     nominal = np.array([stand_in(code, 1.8, 27) for code in range(16)]).mean(axis=1)
     at_supply = np.array([stand_in(code, 1.62, 27) for code in range(16)]).mean(axis=1)
-    assert figures["reach_pct"] == pytest.approx([trim.reach_pct(nominal[0], nominal[15])], rel=1e-5)
+    assert figures["reach_pct"] == pytest.approx([trim.reach_pct(nominal[0], nominal[15])], rel=NEWTON)
     assert figures["reach_pct"][0] != pytest.approx(trim.reach_pct(at_supply[0], at_supply[15]), rel=1e-3)
     assert figures["span_pct"] == pytest.approx([trim.span_pct(at_supply)], rel=1e-5)
     steps = trim.step_pct(at_supply)
-    assert figures["step_pct"] == pytest.approx([steps.min(), steps.max()], rel=1e-5)
+    assert figures["step_pct"] == pytest.approx([steps.min(), steps.max()], rel=NEWTON)
     assert figures["untrimmed_error_pct"] == pytest.approx(trim.branch_error_pct(stand_in(8, 1.62, 27)), rel=1e-5)
     assert not (tmp_path / "trim_codes.txt").exists()
 
     hot_high = trim.branch_error_pct(stand_in(9, 1.62, 85, 1.2))
     cold_low = trim.branch_error_pct(stand_in(9, 1.62, -20, 0.5))
-    assert figures["branch_error_pct"] == pytest.approx(np.column_stack([hot_high, cold_low]).ravel(), rel=1e-5)
+    assert figures["branch_error_pct"] == pytest.approx(np.column_stack([hot_high, cold_low]).ravel(), abs=100 * NEWTON)
     assert figures["drift_ppm"] == pytest.approx([1000 / 1.0055] * 4, rel=1e-3)
 
 
@@ -348,10 +355,10 @@ def test_trim_bench_at_the_nominal_supply(monkeypatch, capsys, tmp_path):
     assert figures["code"] == [9]
     assert figures["span_pct"] == pytest.approx([trim.span_pct(nominal)], rel=1e-5)
     assert trim.span_pct(nominal) == pytest.approx(7.5 / 48.25 * 100, rel=1e-3)
-    assert figures["reach_pct"] == pytest.approx([trim.reach_pct(nominal[0], nominal[15])], rel=1e-5)
+    assert figures["reach_pct"] == pytest.approx([trim.reach_pct(nominal[0], nominal[15])], rel=NEWTON)
     codes = np.loadtxt(tmp_path / "trim_codes.txt", skiprows=1)
     assert list(codes[:, 1]) == [1.0 if code == 9 else 0.0 for code in range(16)]
-    assert codes[:, 2:].mean(axis=1) == pytest.approx(nominal, rel=1e-6)
+    assert codes[:, 2:].mean(axis=1) == pytest.approx(nominal, rel=NEWTON)
 
 
 TAILS = """
@@ -388,3 +395,27 @@ def test_bench_fails_on_bad_input(name, environment, monkeypatch, capsys, tmp_pa
     with pytest.raises(SystemExit) as exit:
         run_bench(name, monkeypatch, capsys, tmp_path, **environment)
     assert exit.value.code not in (0, None)
+
+
+# operating points that fell back on a transient
+
+class FallbackSession:
+    def __init__(self, fallbacks):
+        self.fallbacks = fallbacks
+
+
+def bare_fixture(fallbacks, restarts=0):
+    fixture = object.__new__(trim.Fixture)
+    fixture.session, fixture.restarts = FallbackSession(fallbacks), restarts
+    return fixture
+
+
+def test_a_transient_fallback_fails_the_run():
+    with pytest.raises(MeasureError, match="2 operating points"):
+        bare_fixture(2).check_fallbacks()
+
+
+def test_no_fallback_passes_and_a_restart_is_a_note(capsys):
+    bare_fixture(0).check_fallbacks()
+    bare_fixture(0, restarts=1).check_fallbacks()
+    assert "1 temperature sweeps" in capsys.readouterr().err

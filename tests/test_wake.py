@@ -307,6 +307,67 @@ def test_pd_pin_inverted_fails():
         wake.check_pd(table["time"], table["v(pd)"], table["v(vdd)"], wake.read_cases(times))
 
 
+# entry into power-down and the lowest tail after a wake
+
+def entry_signal(jump_at, jump, width=5e-9, level=50 * UA):
+    """A tail at level that jumps by the share jump for width at jump_at, then falls to zero at 1.2 us."""
+    time = np.unique(np.concatenate([np.arange(0, 3e-6, 1e-9), [jump_at, jump_at + width]]))
+    tail = np.where(time < 1.2e-6, level, 0.0)
+    tail[(time >= jump_at) & (time <= jump_at + width)] = level * (1 + jump)
+    return time, tail
+
+
+def test_entry_peak_of_a_jump():
+    time, tail = entry_signal(1.01e-6, 0.2)
+    assert wake.entry_peak_pct(time, tail, 1e-6, 50 * UA) == pytest.approx(20, rel=1e-9)
+
+
+def test_entry_peak_of_a_tail_that_only_falls_is_zero_not_negative():
+    time, tail = entry_signal(1.01e-6, -0.5)
+    assert wake.entry_peak_pct(time, tail, 1e-6, 50 * UA) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_entry_peak_looks_only_in_the_microsecond_after_the_rise():
+    time, tail = entry_signal(2.05e-6, 0.3)
+    assert wake.entry_peak_pct(time, tail, 1e-6, 50 * UA) == pytest.approx(0.0, abs=1e-9)
+    # a jump before the rise raises the level it is measured against instead
+    time, tail = entry_signal(0.5e-6, 1.0, width=0.1e-6)
+    level = 1.1
+    late = tail.copy()
+    late[(time > 1.02e-6) & (time < 1.03e-6)] = 50 * UA * 1.21
+    assert wake.entry_peak_pct(time, late, 1e-6, 50 * UA) == pytest.approx((1.21 - level) * 100, rel=1e-2)
+
+
+@pytest.mark.parametrize("rise", [0.5e-6, 2.5e-6])
+def test_entry_window_outside_the_run_fails(rise):
+    time, tail = entry_signal(1.01e-6, 0.2)
+    with pytest.raises(FigureError):
+        wake.entry_peak_pct(time, tail, rise, 50 * UA)
+
+
+def test_entry_against_a_tail_that_never_started_fails():
+    time, tail = entry_signal(1.01e-6, 0.2)
+    with pytest.raises(FigureError):
+        wake.entry_peak_pct(time, tail, 1e-6, 0.0)
+
+
+def test_lowest_tail_in_either_order():
+    time = np.linspace(0, 1e-6, 101)
+    deep = np.where((time > 0.4e-6) & (time < 0.5e-6), -3 * UA, 50 * UA)
+    shallow = np.where((time > 0.4e-6) & (time < 0.5e-6), -1 * UA, 50 * UA)
+    assert wake.lowest_tail(time, [shallow, deep], 0, 1e-6) == (pytest.approx(-3 * UA), 1)
+    assert wake.lowest_tail(time, [deep, shallow], 0, 1e-6) == (pytest.approx(-3 * UA), 0)
+    # outside the window it is not seen
+    assert wake.lowest_tail(time, [deep], 0.6e-6, 1e-6) == (pytest.approx(50 * UA), 0)
+
+
+def test_lowest_tail_of_nothing_fails():
+    with pytest.raises(FigureError):
+        wake.lowest_tail(np.linspace(0, 1e-6, 11), [], 0, 1e-6)
+    with pytest.raises(FigureError):
+        wake.lowest_tail(np.linspace(0, 1e-6, 11), [np.full(11, np.nan)], 0, 1e-6)
+
+
 # the whole bench
 
 def test_figures_of_a_run():
@@ -322,6 +383,9 @@ def test_figures_of_a_run():
     overshoots = [(FIRST_SETTLES_AT - 1) * 100] * 4 + [0.0] * 24
     assert figure_values(results, "wake_overshoot_pct") == pytest.approx(overshoots, abs=1e-9)
     assert figure_values(results, "wake_rises") == [1] * 7
+    # the synthetic tails fall at once on entry and rise from zero after each wake
+    assert figure_values(results, "pd_entry_peak_pct") == [0.0] * 24
+    assert figure_values(results, "wake_lowest_tail_ua") == pytest.approx([0.0] * 7, abs=1e-9)
 
     assert figure_values(results, "pd_current_ua") == pytest.approx([(SUPPLY_DOWN + sum(LEAK_HIGH)) * 1e6], rel=1e-6)
     leaks = figure_values(results, "pd_tail_leakage_na")
@@ -342,6 +406,24 @@ def test_overshoot_is_read_after_the_falling_edge_for_each_tail():
     assert overshoots[3 * 4 + 1] == pytest.approx(10, rel=1e-6)
     assert overshoots[3 * 4 + 0] == pytest.approx(0, abs=1e-9)
     assert sum(overshoots[4:]) == pytest.approx(10, rel=1e-6)
+    # The entry spike is read as the entry peak of its own case and tail. The synthetic tail drops to
+    # zero at the rise itself, which takes about 0.3% off the mean before.
+    entries = figure_values(results, "pd_entry_peak_pct")
+    assert entries[2 * 4 + 0] == pytest.approx(100, abs=0.5)
+    assert sum(entries) == pytest.approx(entries[2 * 4 + 0], rel=1e-9)
+
+
+def test_lowest_tail_is_read_in_each_wake():
+    times = timeline()
+    table = synthetic_run(times, DELAYS)
+    cases = wake.read_cases(times)
+    time = table["time"]
+    dip = (time > cases[4].fall + 0.5e-6) & (time < cases[4].fall + 0.6e-6)
+    table["i(vhold2)"][dip] = 2 * UA
+    results, _ = wake.analyse(table, times)
+    lowest = figure_values(results, "wake_lowest_tail_ua")
+    assert lowest[4] == pytest.approx(-2, rel=1e-6)
+    assert sum(lowest) == pytest.approx(-2, rel=1e-6)
 
 
 def test_a_tail_stuck_in_one_case_fails_that_wake():
@@ -379,6 +461,24 @@ def test_curve_starts_before_the_falling_edge():
     assert curve[-1, 2:] == pytest.approx(FINALS, rel=1e-6)
 
 
+def test_entry_curve_starts_before_the_rising_edge():
+    times = timeline()
+    table = synthetic_run(times, DELAYS)
+    cases = wake.read_cases(times)
+    curve = wake.curve(table, cases[5], before=0.2e-6, after=2e-6, edge="rise")
+    assert curve[0, 0] == pytest.approx(-0.2e-6, abs=1e-8)
+    assert curve[-1, 0] == pytest.approx(2e-6, abs=1e-8)
+    assert curve[0, 1] == 0.0 and curve[-1, 1] == pytest.approx(1.8)
+    assert curve[0, 2:] == pytest.approx(FINALS, rel=1e-6)
+    assert curve[-1, 2:] == pytest.approx([0.0] * 4, abs=1e-12)
+
+
+def test_curve_of_an_unknown_edge_fails():
+    times = timeline()
+    with pytest.raises(FigureError):
+        wake.curve(synthetic_run(times, DELAYS), wake.read_cases(times)[5], edge="middle")
+
+
 # the post script
 
 def run_post(folder):
@@ -400,7 +500,8 @@ def test_post_script_prints_every_figure(tmp_path):
     names = [line.split(" = ")[0] for line in done.stdout.splitlines()]
     assert names.count("wake_us") == 7 and names.count("wake_overshoot_pct") == 28 and names.count("wake_rises") == 7
     assert names.count("pd_current_ua") == 1 and names.count("pd_tail_leakage_na") == 8
-    assert (tmp_path / "wake_curve.txt").exists()
+    assert names.count("pd_entry_peak_pct") == 24 and names.count("wake_lowest_tail_ua") == 7
+    assert (tmp_path / "wake_curve.txt").exists() and (tmp_path / "wake_entry_curve.txt").exists()
 
 
 def test_post_script_fails_without_its_table(tmp_path):

@@ -25,3 +25,8 @@
 | Time from PD falling until every tail stays within 1% of its final value, after PD held 50 ns to 100 us and after a power-up with PD high | at most 10 | 5.4 | us | ss_cold code=0 | 3.6 | 5.4 | met on the schematic |
 | Overshoot of each tail after PD falls, same cases as wake | at most 10 | 0.5 | % | tt code=0 | 0.5 | 0.5 | met on the schematic |
 | Times that a tail rises from under 10% to over 25% of its final value after PD falls, same cases as wake | at most 1 | 1 |  | tt code=0 | 1 | 1 | met on the schematic |
+| Peak of each tail in the first microsecond after PD rises, over its value before, every PD pulse of the wake bench | at most 10 | 0.12 | % | ss_cold code=15 | 0.03 | 0.12 | met on the schematic |
+| Most negative tail after each wake of the wake bench, where a sinking tail is positive (reported) | no limit | -2.2 | uA | ff_hot code=15 | -2.2 | -1.3 | measured on the schematic (stretch) |
+| PD pulses neither ignored (every tail within 1% throughout) nor taken (every tail under 10%, then one rise, wake and overshoot within their rows), at the boundary found by bisection, 0.25 ns either side of it and at 1, 5, 20 and 100 ns and 1 us | at most 0 | 0 |  | tt code=0 | 0 | 0 | met on the schematic |
+| Boundary between ignored and taken PD pulses, found by bisection, so that a glitch on PD of up to 3 ns is ignored | at least 3 | 5.8 | ns | ff_hot code=0 | 5.8 | 10.9 | met on the schematic |
+| ISUM at the peak of the start-up's kick after the shortest PD pulse taken (reported) | no limit | 0.124 | V | ff_hot code=0 | 0.098 | 0.124 | measured on the schematic (stretch) |
