@@ -214,12 +214,12 @@ With the power-down devices and the longer mirror units in the netlist, the kit 
 Tails that rose twice after a 16 ns PD pulse
 --------------------------------------------
 
-The wake bench holds the 15 ns pulse, but the widths next to it were not proved. In scratch runs of the wake deck taken from the sign-off run of commit 76de84e (ss_cold, code 15, schematic), with its second pulse set to 16, 18, 20, 25 and 30 ns, the 16 ns pulse took the core down while the release timer was still being preset, and every tail rose twice (wake_rises 2, with wake and wake_overshoot still met). From 18 ns up the tails rose once. The cause is the race between PD and the timer's preset that a fixed grid of widths cannot rule out. PD now passes an RC filter (40 kOhm, 0.15 pF) before the Schmitt inverter, and an internal PD latch holds pdi high until the timer is preset and the ISUM clamp's slewed gate is near the top, so every pulse that passes the filter runs the whole release. The pulse bench finds the boundary between ignored and taken pulses by bisection at every corner and code and judges the widths beside it and a few fixed ones, and the project row pd_pulse_neither counts the pulses that fall in neither class.
+The wake bench holds the 15 ns pulse, but the widths next to it were not proved. In scratch runs of the wake deck taken from the sign-off run of commit 76de84e (ss_cold, code 15, schematic), with its second pulse set to 16, 18, 20, 25 and 30 ns, the 16 ns pulse took the core down while the release timer was still being preset, and every tail rose twice (wake_rises 2, with wake and wake_overshoot still met). From 18 ns up the tails rose once. The cause is the race between PD and the timer's preset that a fixed grid of widths cannot rule out. The pulse bench, run on those netlists, found more: pulses of about 2.5 to 10 ns at ss_cold, code 15, 2.5 to 5 ns at tt, code 0 and 4.5 to 5.1 ns at ff_hot, code 15 left the tails at 11 to 74% of their value and let them overshoot by 11 to 41% when PD fell. PD now passes an RC filter (40 kOhm, 0.15 pF) before the Schmitt inverter, a stretcher makes every pulse past the filter at least about 50 ns long, which presets the timer in full, and the internal PD then stays high until the ISUM clamp's slewed gate is near the top, so every pulse that passes the filter runs the whole release. The pulse bench finds the boundary between ignored and taken pulses by bisection at every corner and code and judges the widths beside it and a few fixed ones, and the project row pd_pulse_neither counts the pulses that fall in neither class.
 
 Clamp detector that let the kick in early
 -----------------------------------------
 
-The internal PD latch waits for the ISUM clamp's gate before it lets the kick go, so that the clamp can hold the kick's peak. With a plain inverter on the gate the latch let go at about 0.8 V, where the clamp could not yet sink the sum. The kick then came with ISUM at 0.78 V, the tails came back to 27% and fell again, and wake_rises read 2 (tt, code 0, 100 ns PD pulse, scratch run). An inverter with an lvt pfet and a weak nfet switched at 1.6 V at ff_hot but at 1.0 V at ss_cold, where the kick still found ISUM at 0.83 V. The detector now has a diode-connected nfet under its input nfet, so it switches at the higher of VDD less the lvt threshold and two nfet thresholds, about 1.5, 1.4 and 1.8 V at tt, ss_cold and ff_hot. ISUM at the kick's peak is then 0.08 to 0.11 V (100 ns pulses, code 15). A feedback nfet pulls the detector's output to VSS once it has switched, because the diode would otherwise leave it resting near 0.6 V on the next gate.
+The internal PD waits for the ISUM clamp's gate before it lets the kick go, so that the clamp can hold the kick's peak. With a plain inverter on the gate it let go at about 0.8 V, where the clamp could not yet sink the sum. The kick then came with ISUM at 0.78 V, the tails came back to 27% and fell again, and wake_rises read 2 (tt, code 0, 100 ns PD pulse, scratch run). An inverter with an lvt pfet and a weak nfet switched at 1.6 V at ff_hot but at 1.0 V at ss_cold, where the kick still found ISUM at 0.83 V. The detector now has a diode-connected nfet under its input nfet, so it switches at the higher of VDD less the lvt threshold and two nfet thresholds, about 1.5, 1.4 and 1.8 V at tt, ss_cold and ff_hot. ISUM at the kick's peak is then 0.08 to 0.11 V (100 ns pulses, code 15). A feedback nfet pulls the detector's output to VSS once it has switched, because the diode would otherwise leave it resting near 0.6 V on the next gate.
 
 Wake lengthened by the clamp's slew
 -----------------------------------
@@ -230,3 +230,28 @@ Tails that still source on a wake
 ---------------------------------
 
 The slower release of the ISUM clamp was meant to hold the current that the tails source on a wake under 1 uA. It did not: the most negative tail is still -1.3 to -2.2 uA (wake bench, schematic runs before the final sign-off run), where the review of the power-down mode had found up to about -3 uA at ff_hot, code 15. A run at 2 ns steps (tt, code 15) shows the cause. While ISUM is held and IBIAS is up, the main devices' drains float at about 0.58 V, and as ISUM rises towards the main devices' threshold their forming channels draw electrons from those drains and pump them to 2.3 V. The tails then source for about 5 ns while the drains come back down through the cascodes. Only a much slower release (several microseconds, so a longer wake) would let the main devices' own current keep the drains down. The figure is reported by the row wake_lowest_tail.
+
+Start-up latch with a second operating point
+--------------------------------------------
+
+The first internal PD was a latch that held pdi high until the timer was preset and the clamp's gate was up. Outside power-down its second state is not a DC solution, because a high pdi presets the timer and raises the clamp, which clear it again, but gmin stepping crossed that loop with difficulty. Dynamic and true gmin stepping failed at every operating point, source stepping rescued most, and at 1.98 V seven points a trim run fell back on a transient operating point, which gave trim_step 55.8% and drift 557 ppm/C (trim bench, tt). A review then found operating points at tt that converged on a state with pdi and the latch's other node near mid-rail, the tails 0.9 to 1.2% low, and no fallback reported. The latch is gone: the timer is now preset and run down by the stretched PD, which does not depend on pdi, so no loop through pdi holds itself, and gmin stepping converges at every code. A bench whose operating point falls back on a transient now fails.
+
+Runt from the PD Schmitt inverter at the filter's boundary
+----------------------------------------------------------
+
+A pulse at the filter's boundary raises the filtered PD just to the Schmitt inverter's threshold, and its output then falls only part of the way and returns. Through a plain gate that runt reached pdi for a few nanoseconds, long enough for the IBIAS clamp to dip the tails to 93.4% without a release, a pulse in neither class (6.74 ns, ff_hot, code 0, pulse bench). The stretcher is now read by a second Schmitt inverter, so its node either stays under the threshold or gives a full pulse of at least 49 ns (ff_hot, at the boundary), and the pulse bench finds no pulse in neither class at any corner.
+
+Clamp flag that outlived the clamp
+----------------------------------
+
+The detector's feedback nfet held its flag after the clamp was let go, until the clamp's gate had fallen to 0.44 to 1.28 V. A PD pulse that came in that window, 0.19 to 0.86 us into the release, was let through with the clamp off. At ss_cold, code 15 a second 20 ns pulse 0.6 us after hold fell sent the tails to 33%, back to zero and up again 4.9 us later, which wake_rises counts as two (a review's scratch runs). A pfet now sets the flag whenever hold is low, and the same case rises once.
+
+Operating points that took twice as long
+----------------------------------------
+
+With the power-down logic of the clean transitions, gmin stepping from the junction guess took about 370 iterations an operating point against 152 before, 0.45 to 0.63 s against 0.16 to 0.29 s at tt. Adding any one of the filter, the clamp's RC or the IBIAS kick clamp alone gave about 330, so the earlier count was the exception. A trim run took 27.6 s against 18.6 s, and CI would have gone over its CPU budget. A dc sweep of the code from the last point was slower still (11.5 s for 16 codes against 8.1 s for 16 operating points). The trim and pulse benches now solve one operating point at code 8, load the deck again with every node set to it, and start each later point by Newton's method from there, which finds the same points to 5e-10 (tt, ss_cold and ff_hot) and takes a trim run to 15.3 s. A point that Newton's method misses still falls back on gmin stepping.
+
+Trim pin buffers and a detector that leaked in power-down
+---------------------------------------------------------
+
+The leakage bench found that the trim pin buffers at L 0.15 had one pfet a pin off with the whole supply across it, 36.9 nA each at ff_hot, 148 of the 218 nA in power-down (schematic). At L 0.5 the cell draws 0.04 nA. The clamp detector's lvt pfet, off in power-down, then leaked 77 nA at L 0.5, and is L 4. pd_current at ff_hot is 71 nA (wake bench, schematic runs before the final sign-off run).

@@ -245,12 +245,12 @@ The power-down mode was then driven with PD pulses between the wake bench's case
    * - R41
      - A PD pulse that ends while the release timer is being preset races it. At ss_cold, code 15, a 16 ns pulse let hold fall for a few tens of nanoseconds, the tails rose to about a third, fell back and rose again microseconds later (wake_rises 2), while the bench's 15 ns case passed. Pulses of a few nanoseconds dropped the tails and let them overshoot by up to 28% on return. A grid of widths cannot show the band gone, because any filter's RC moves about 1.7 times over the resistor and capacitor corners.
      - serious
-     - An RC filter on PD (40 kOhm, 0.15 pF) in front of the Schmitt inverter, and an internal PD latch that holds pdi high until the timer is preset and the ISUM clamp's slewed gate is near the top, so every pulse that passes the filter runs the whole release. The pulse bench finds the boundary between ignored and taken pulses by bisection at every corner and code and judges the widths 0.25 ns either side of it and at 1, 5, 20 and 100 ns and 1 us. A planted fault leaves the filter's capacitor unconnected.
-     - pd_pulse_neither, pd_pulse_boundary; tests/test_pulse.py; make pulse-scan (doc/pulse_scan.rst)
+     - An RC filter on PD (40 kOhm, 0.15 pF) in front of the Schmitt inverter, a stretcher (500 kOhm, 0.1 pF, read by a second Schmitt inverter) that makes every pulse past the filter at least about 50 ns long, which presets the release timer in full, and an internal PD that then stays high until the ISUM clamp's slewed gate is near the top, so every pulse that passes the filter runs the whole release. The pulse bench finds the boundary between ignored and taken pulses by bisection at every corner and code and judges the widths 0.25 ns either side of it and at 1, 5, 20 and 100 ns and 1 us. A planted fault puts the filter's capacitor on the pin's side of its resistor, and the boundary row, at least 3 ns, catches it.
+     - pd_pulse_neither, pd_pulse_boundary; tests/test_pulse.py; make pulse-scan (doc/pulse_scan.rst); tests/faults/pd_filter_cap_on_pin.patch
    * - R42
      - Entering power-down, every tail jumped by 25 to 35% for a few nanoseconds at every corner and code (the sign-off run of commit 76de84e, wake data within 1 us of PD rising), and a failure note claimed the jump was gone. hold pulled ISUM down at about 10 mV/ns while the IBIAS clamp was still cutting the tail cascodes. Cutting the sum first cannot work, because PCAS, PBIAS and CBIAS also run the core and the CTAT loop.
      - serious
-     - The ISUM clamp keeps W 2, and its gate is slewed from hold through 500 kOhm and 1 pF. It stays under its threshold until IBIAS is at VSS, and the latch keeps the kick back until the gate is near the top, so the clamp is on before the earliest kick. The failure note is corrected.
+     - The ISUM clamp keeps W 2, and its gate is slewed from hold through 500 kOhm and 1 pF. It stays under its threshold until IBIAS is at VSS, and pdi keeps the kick back until a detector sees the gate near the top, so the clamp is on before the earliest kick. The IBIAS clamp also holds while the kick is armed. The failure note is corrected.
      - pd_entry_peak (10%, design target 2%); the pulse bench prints ISUM at the kick's peak after the shortest pulse taken
    * - R43
      - On every wake the tails source current for a moment, up to about 3 uA at ff_hot, code 15.
@@ -260,5 +260,40 @@ The power-down mode was then driven with PD pulses between the wake bench's case
    * - R44
      - The power-down current at ff_hot was 0.22 uA, about 107 nA of it the trim pin buffers, so the 0.1 uA goal needs the rest found device by device.
      - minor
-     - PLACEHOLDER
+     - The leakage bench reads every device's current after 100 us of power-down at ff_hot (make leakage, doc/leakage_table.rst). The trim pin buffers leaked 148 nA, not 107, one off pfet a pin at L 0.15, and are now L 0.5. The new clamp detector's lvt pfet leaked 77 nA at L 0.5 and is now L 4. The rest is the leakage of the lvt copies in reuref_sum, reuref_amp, reuref_ctat and reuref_ptat into the clamps.
      - pd_current at every corner (1 uA, design target 0.1 uA); the device table in the datasheet (make leakage)
+   * - R50
+     - A latch on pdi that waited for the timer and the clamp gave the circuit a second DC solution with pdi and its partner node near mid-rail. Operating points at tt landed on it with the tails 0.9 to 1.2% low and no fallback reported, at 1.98 V one fell back on a transient with the tails 2.3% low, and at ff_hot 5 of 16 codes did. A trim run showed trim_step 55.8% and drift 557 ppm/C.
+     - serious
+     - The latch is gone. The timer is preset and run down by the stretched PD, which does not depend on pdi, so no loop through pdi holds itself, and every operating point converges by gmin stepping at every code at tt and ff_hot. An operating point that converges only by the transient fallback now fails its bench.
+     - every bench's operating points (trim, model, tails, pulse); tests/test_trim.py
+   * - R51
+     - The detector's flag stayed set long after the clamp was let go, so a PD pulse that came 0.19 to 0.86 us into the release (the window at ff_hot and ss_cold) was let through with the clamp off. At ss_cold, code 15, a second 20 ns pulse 0.6 us after hold fell sent the tails to 33%, back to zero and up again 4.9 us later.
+     - serious
+     - A pfet sets the flag whenever hold is low, so a pulse in the release waits for the clamp again. The same case now rises once, with a bump of at most 7.7% (scratch runs, ss_cold, code 15, second pulse 0.49 and 0.56 us after hold falls). No bench sweeps a second pulse through the release yet.
+     - scratch two-pulse runs only
+   * - R52
+     - The power-down current at ff_hot was 0.147 uA with the detector's lvt pfet at L 0.5, which leaked 77 nA.
+     - minor
+     - L 4, 71 nA in all at ff_hot.
+     - pd_current
+   * - R53
+     - The wake misses its 5 us target in every ss_cold case, 5.3 to 6.6 us, because pdi holds every short pulse for about 1 us while the clamp's gate slews, which the plan had not counted.
+     - minor
+     - Kept. The slew serves the entry peak and the release, the wake is within its 10 us limit, and the datasheet states it.
+     - wake
+   * - R54
+     - The current that the tails source after a wake (-1.2 to -2.4 uA) does not come from the clamp's release speed, as R43 assumed. The main devices' drains float while ISUM is held and are pushed up to 2.1 to 2.4 V while ISUM rises only to about 0.5 V, and the cascodes then conduct backwards into the tails. A swing that large looks more like the device model's charge than coupling.
+     - minor
+     - Not mended, and not settled whether the model or the circuit is at fault. The datasheet reports the figure.
+     - wake_lowest_tail (reported)
+   * - R55
+     - Comments that the runs contradict: the timer's release times, the reasons for the line clamps' L 4 and XMtset's W 8, a claim of no second operating point, and the README's description of the previous power-down circuit.
+     - minor
+     - Each comment now gives its present reason and the run that made its figure, and the README and datasheet describe the present circuit.
+     - reading of netlist/reuref_startup.spice against the runs named in it
+   * - R56
+     - No estimated wire loads on the new nodes pinb, pinn, runp, pdp and clampon.
+     - minor
+     - 5 fF on each, like the other logic nodes.
+     - pd_pulse_boundary

@@ -155,7 +155,7 @@ The tests of the project's own measurements and tools (trim rule, span and step,
 
 `make sim BENCH=wake CORNER=ss_cold` runs one bench at one corner, and `make signoff` runs the whole sign-off. `make runtimes` runs every bench and then the planted faults one after another on 8 cores and prints the wall and CPU time of each (doc/runtimes.py, about half an hour), and `python3 doc/runtimes.py --folders RUN` reads the time of each run from the folders of a sign-off run. `make logic` runs the trim-search bench and reset test in Icarus, and `make flow` the stock OpenROAD flow (about 2 minutes). `make datasheet` redraws the datasheet's curves and table from the last sign-off run in build/signoff/reuref. `make gds` draws the two layouts into build/gds, which the sign-off needs, and `make layout-png` redraws their pictures in doc/img.
 
-Two longer runs are kept out of CI, and their results are recorded in doc/: `make contributors` measures the mismatch contributors of the untrimmed tail (doc/mismatch.rst and doc/mismatch_contributors.csv, about 2 minutes), and `make crossed` runs the benches at eight crossed corners (doc/crossed_corners.rst, about 21 minutes on 8 cores). `make model-parameters` runs the model bench at the three corners and writes reuref/model_parameters.csv (about 2 minutes), and `make yield` uses it for the after-trim error of 1,000 dies a corner and the delay error (doc/yield.rst and doc/model.rst, under a minute). `python3 -m reuref.model table PATH` writes the trim table that the logic bench reads.
+Longer runs are kept out of CI, and their results are recorded in doc/: `make contributors` measures the mismatch contributors of the untrimmed tail (doc/mismatch.rst and doc/mismatch_contributors.csv, about 2 minutes), and `make crossed` runs the benches at eight crossed corners (doc/crossed_corners.rst, about 21 minutes on 8 cores). `make pulse-scan` judges every PD pulse width from 0.5 to 60 ns in 0.5 ns steps and ten widths a decade up to 1 us at every corner and at codes 0 and 15 (doc/pulse_scan.rst, about 15 minutes on 6 cores), and `make leakage` reads the current of every device after 100 us of power-down at ff_hot (doc/leakage_table.rst, about 2 minutes). `make model-parameters` runs the model bench at the three corners and writes reuref/model_parameters.csv (about 2 minutes), and `make yield` uses it for the after-trim error of 1,000 dies a corner and the delay error (doc/yield.rst and doc/model.rst, under a minute). `python3 -m reuref.model table PATH` writes the trim table that the logic bench reads.
 
 ## Tools
 
