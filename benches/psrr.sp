@@ -42,11 +42,16 @@ wrdata psrr_ac.txt i(vhold0) i(vhold1) i(vhold2) i(vhold3)
 setplot const
 compose ripple_freqs values 1e3 1e5 1.33e6 1e7
 compose ripple_periods values 2 5 20 20
-let settle = 20e-6
+* The two highest frequencies step at a hundredth of a period from the start, so their settle is
+* kept at 5 us: the ripple read after 5 us equalled that after 20 us to four digits at every corner
+* (tt, ss_cold and ff_hot, netlists of commit 4a49b54), and 20 us at 1 ns steps took 68 of the
+* bench's 109 s at tt.
+compose ripple_settles values 20e-6 20e-6 5e-6 5e-6
 echo frequency settle > psrr_runs.txt
 let run = 0
 while run < length(ripple_freqs)
   let freq = ripple_freqs[run]
+  let settle = ripple_settles[run]
   let step = 1 / freq / 100
   let stop = settle + ripple_periods[run] / freq
   alterparam ripple_hz = $&freq

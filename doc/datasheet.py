@@ -456,7 +456,7 @@ CHARACTERISTICS = [
     Characteristic("Tail peak entering power-down", "first microsecond after PD rises, over the value before, "
                    "PD held 15 ns to 100 us, codes 0 and 15", ("pd_entry_peak",)),
     Characteristic("Shortest PD pulse taken", "boundary between ignored and taken pulses by bisection, "
-                   "PD edges of 0.2 ns through 1 kOhm, codes 0 and 15", ("pd_pulse_boundary",)),
+                   "PD edges of 0.2 ns through 1 kOhm, code 0", ("pd_pulse_boundary",)),
     Characteristic("PD pulses neither ignored nor taken", "the boundary, 0.25 ns either side of it, and 1, 5, 20, "
                    "100 ns and 1 us", ("pd_pulse_neither",)),
     Characteristic("ISUM at the kick's peak", "after the shortest PD pulse taken, from the kick's rise to 1 us after it",

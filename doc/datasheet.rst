@@ -35,7 +35,7 @@ Pins
    * - PD
      - CMOS input
      - 0 or VDD
-     - power-down, active high, through a Schmitt inverter; low in operation
+     - power-down, active high, through an RC filter and a Schmitt inverter, so pulses under 3 ns are ignored; low in operation
 
 Operating conditions
 --------------------

@@ -27,7 +27,7 @@ I_P comes from a beta multiplier in weak inversion and rises with temperature. I
 
 | Block | File | View | Contents |
 |---|---|---|---|
-| reuref_startup | netlist/reuref_startup.spice | schematic | Pulls pbias down while the core's NMOS gate sits low, then lets go, and the power-down mode: PD through a Schmitt inverter, clamps on every bias line, a release timer for ISUM |
+| reuref_startup | netlist/reuref_startup.spice | schematic | Pulls pbias down while the core's NMOS gate sits low, then lets go, and the power-down mode: PD through an RC filter, a Schmitt inverter and a stretcher, clamps on every bias line, a slewed ISUM clamp and a release timer |
 | reuref_ptat | netlist/reuref_ptat.spice | drawn, extracted | 1:8 beta multiplier at an inversion coefficient near 0.1 (I_P about 10 uA), cascode lines pcas (self-cascode sink) and ncasn, gate-line decoupling |
 | reuref_amp | netlist/reuref_amp.spice | schematic | Folded-cascode first stage with PMOS inputs, PMOS common-source second stage, current-buffer Miller capacitor (about 9.5 pF) into a VDD-referenced node |
 | reuref_ctat | netlist/reuref_ctat.spice | schematic | pnp fed from a PTAT copy, cascoded pass PMOS into nr2, matched 4-of-9 taps that put both amplifier inputs near 0.33 V |
@@ -56,7 +56,7 @@ reuref_ptat and reuref_mirror are drawn in common centroid by layout/reuref_layo
 | VSS | ground | 0 V | substrate and ground |
 | IOUT0..IOUT3 | current sink | 0.5 to 1.2 V | tails, 50 uA each, through 50 ohm into the multiplier's tail node |
 | TRIM0..TRIM3 | CMOS input | 0 or VDD | trim code, TRIM3 the MSB, static in operation, code 15 gives the most current |
-| PD | CMOS input | 0 or VDD | power-down, active high, through a Schmitt inverter; low in operation |
+| PD | CMOS input | 0 or VDD | power-down, active high, through an RC filter and a Schmitt inverter, so pulses under 3 ns are ignored; low in operation |
 
 ## Trim
 
@@ -79,19 +79,28 @@ The tails bench runs the logic in ngspice through d_cosim (Icarus) on the whole 
 
 ## Power-down
 
-PD high turns every branch off. reuref_startup holds PBIAS, PCAS and CBIAS at VDD and the core's gate NGATE at VSS, cuts the start-up kick's pull-up and holds the kick at VSS, and clamps the mirror's gate line ISUM and the tail cascodes' gate line IBIAS to VSS. The trim pins keep their code. PD goes through a Schmitt inverter, so a slow edge switches once.
+PD high turns every branch off. reuref_startup holds PBIAS, PCAS and CBIAS at VDD and the core's gate NGATE at VSS, cuts the start-up kick's pull-up and holds the kick at VSS, and clamps the mirror's gate line ISUM and the tail cascodes' gate line IBIAS to VSS. The trim pins keep their code.
 
-When PD falls the line clamps and the kick are released, the core and the CTAT loop start again, and IBIAS follows at once. ISUM stays clamped by hold, the NAND of run, kickb and a release timer's output, until the timer has run down, so the overshoot of the core and the loop goes into the clamp and the tails rise once. In the sign-off run of commit 76de84e (wake bench, 20 us of power-down) the tails start to rise 2.6 to 4.7 us after PD falls, the latest at ss_cold. The timer is a 2 pF MIM capacitor preset to VDD in power-down and run down through 1.16 MOhm of res_high_po into a Schmitt inverter, and it is held preset while the kick is armed, so on a slow supply ramp it counts from the moment the core starts. It runs towards VSS, where gmin stepping pulls every node, so no operating point has to take the Schmitt inverter through its hysteresis. The line clamps are slow (W 0.42 L 4), so that a PD pulse too short to preset the timer (under about 15 ns) only dips the tails. Widths between the bench's cases are not all safe yet: a 16 ns pulse at ss_cold, code 15 races the timer's preset and the tails rise twice (doc/design_failures.rst), so PD pulses should be 50 ns or longer for now.
+PD first passes an RC filter (40 kOhm, 0.15 pF) and a Schmitt inverter, so a glitch on PD is ignored and a slow edge switches once. A stretcher behind it, read by a second Schmitt inverter, makes every pulse that gets through at least about 50 ns long, which presets the release timer in full, and the internal PD (pdi) then stays high until the ISUM clamp is fully on. Every PD pulse is therefore either ignored, with every tail within 1% of its value throughout, or taken, with every tail under 10% and then one rise. The pulse bench (benches/pulse.py) finds the boundary between the two by bisection at every corner and at codes 0 and 15, with PD edges of 0.2 ns through 1 kOhm, judges the widths 0.25 ns either side of it and at 1, 5, 20 and 100 ns and 1 us, and counts the pulses in neither class. `make pulse-scan` judges every width from 0.5 to 60 ns in 0.5 ns steps and ten a decade to 1 us (doc/pulse_scan.rst).
 
-The wake bench (benches/wake.sp) runs at every corner and at codes 0 and 15 through a power-up with PD high and PD pulses of 15 ns, 50 ns, 200 ns, 2 us, 20 us and 100 us, and prints the figures of the project rows below. The final value of each tail is its mean over the last 5 us of the run, 20 us after the last wake.
+On entry the IBIAS clamp cuts the tail cascodes at once, and the ISUM clamp's gate is slewed through 500 kOhm and 1 pF, so it stays under its threshold until the cascodes are off and the tails fall without a jump. The start-up kick, which restarts the core after a power-down, waits until a detector sees that gate near the top, so the clamp can hold the kick's peak, and IBIAS is also held while the kick is armed.
+
+When pdi falls, the line clamps and the kick are released, the core and the CTAT loop start again, and IBIAS follows once the kick is over. ISUM stays clamped by hold, the NAND of run, kickb and a release timer's output, until the timer has run down, so the overshoot of the core and the loop goes into the clamp and the tails rise once. The timer is a 2 pF MIM capacitor preset to VDD in power-down and run down through 1.16 MOhm of res_high_po into a Schmitt inverter, and it is held preset while the kick is armed, so on a slow supply ramp it counts from the moment the core starts. The slewed gate then lets ISUM go over about 0.5 us.
+
+The wake bench (benches/wake.sp) runs at every corner and at codes 0 and 15 through a power-up with PD high and PD pulses of 15 ns, 50 ns, 200 ns, 2 us, 20 us and 100 us, and prints the figures of the project rows below. The final value of each tail is its mean over the last 5 us of the run, 20 us after the last wake. The current of every device after 100 us of power-down at ff_hot is in doc/leakage_table.rst (`make leakage`).
 
 | Project row | Limit | Design target |
 |---|---|---|
-| pd_current, supply current with the outputs at 1.2 V after 100 us of power-down | 1 uA | 0.1 uA at tt |
+| pd_current, supply current with the outputs at 1.2 V after 100 us of power-down | 1 uA | 0.1 uA at every corner |
 | pd_tail_leakage, each tail in power-down at 0.5 V (45 us in) and 1.2 V (95 us in) | 10 nA | |
 | wake, PD falling to every tail within 1% of its final value | 10 us | 5 us |
 | wake_overshoot, each tail after PD falls | 10% | 2% |
 | wake_rises, rises of a tail from under 10% to over 25% of its final value | 1 | |
+| pd_entry_peak, each tail's peak in the first microsecond after PD rises, over its value before | 10% | 2% |
+| wake_lowest_tail, the most negative tail after a wake (reported) | | -1 uA |
+| pd_pulse_neither, PD pulses neither ignored nor taken (pulse bench) | 0 | |
+| pd_pulse_boundary, the boundary between ignored and taken pulses | at least 3 ns | |
+| pd_kick_isum, ISUM at the kick's peak after the shortest pulse taken (reported) | | |
 
 ## Model
 
