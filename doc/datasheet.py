@@ -455,7 +455,7 @@ CHARACTERISTICS = [
                    "(a sinking tail is positive)", ("wake_lowest_tail",)),
     Characteristic("Tail peak entering power-down", "first microsecond after PD rises, over the value before, "
                    "PD held 15 ns to 100 us, codes 0 and 15", ("pd_entry_peak",)),
-    Characteristic("Shortest PD pulse taken", "boundary between ignored and taken pulses by bisection, "
+    Characteristic("PD pulse boundary", "between ignored and taken pulses, by bisection to 0.25 ns, "
                    "PD edges of 0.2 ns through 1 kOhm, code 0", ("pd_pulse_boundary",)),
     Characteristic("PD pulses neither ignored nor taken", "the boundary, 0.25 ns either side of it, and 1, 5, 20, "
                    "100 ns and 1 us", ("pd_pulse_neither",)),
@@ -742,7 +742,7 @@ def plot_wake(path, curves, runs):
     figure.subplots_adjust(hspace=0.08, wspace=0.06)
     codes = [code for _, _, code in curves if code is not None]
     highest_code = max(codes) if codes else None
-    for column, (edge, title, label) in enumerate((("rise", "Entry", "Time from PD rising (us)"),
+    for column, (edge, title, label) in enumerate((("rise", "Entry into power-down", "Time from PD rising (us)"),
                                                     ("fall", "Wake after 20 us of power-down", "Time from PD falling (us)"))):
         pd_axes, tail_axes = axes[0, column], axes[1, column]
         order = sorted((key for key in curves if key[0] == edge), key=lambda key: (CORNERS.index(key[1]), str(key[2])))
@@ -752,11 +752,11 @@ def plot_wake(path, curves, runs):
             name = f"{corner}, code {code:g}" if code is not None else corner
             pd_axes.plot(time * 1e6, pd, style, color=COLORS[corner], linewidth=0.9)
             tail_axes.plot(time * 1e6, tail * 1e6, style, color=COLORS[corner], label=name)
-        pd_axes.set_title(f"{title}, mean of four tails")
+        pd_axes.set_title(title)
         pd_axes.tick_params(labelbottom=False)
         tail_axes.set_xlabel(label)
     axes[0, 0].set_ylabel("PD (V)")
-    axes[1, 0].set_ylabel("Tail (uA)")
+    axes[1, 0].set_ylabel("Mean of four tails (uA)")
     axes[1, 1].legend(ncol=3, loc="upper center", bbox_to_anchor=(0.25, -0.3))
     figure.subplots_adjust(bottom=0.3)
     save(figure, path, runs)

@@ -81,11 +81,17 @@ The trim code of every run is chosen once, at 27 C and 1.8 V with the tails held
 Power-down
 ----------
 
-With PD high every branch is off: the gate lines PBIAS, PCAS and CBIAS are pulled to VDD, the core's gate to VSS, and the mirror's gate line ISUM and the tail cascodes' gate line IBIAS to VSS. The trim pins keep their code. The supply current is then a few nA at tt and about 0.2 uA at ff_hot, about half of it the leakage of the trim pin buffers, and each tail carries under 1 nA once the lines have settled (the table above).
+With PD high every branch is off: the gate lines PBIAS, PCAS and CBIAS are pulled to VDD, the core's gate to VSS, and the mirror's gate line ISUM and the tail cascodes' gate line IBIAS to VSS. The trim pins keep their code. In run A the supply current after 100 us of power-down is 5.9 nA at ss_cold, 6.8 nA at tt and 71 nA at ff_hot, under the 0.1 uA target at every corner, and each tail carries under 0.5 nA.
 
-Note that entering power-down is not clean yet. In run A every tail jumps by 25 to 35% of its value 4 to 10 ns after PD rises, for about 3 to 4 ns, at every corner and code (35% at ss_cold, code 0), before it falls to zero. A multiplier sees this at the end of a burst.
+PD passes an RC filter and a Schmitt inverter, so every pulse is either ignored, with every tail within 1% of its value throughout, or taken, with every tail under 10% of its value and then exactly one rise. In run A (pulse bench, PD edges of 0.2 ns through 1 kOhm, widths between the 50% points) the boundary between ignored and taken pulses lies at 9.1 ns at tt, 12.6 ns at ss_cold and 7.0 ns at ff_hot, the shortest pulses judged taken are 9.4, 12.9 and 7.2 ns, and no pulse judged at the boundary, 0.25 ns either side of it, or at 1, 5, 20 and 100 ns and 1 us falls in neither class. A scan of every width from 0.5 to 60 ns in 0.5 ns steps and ten a decade to 1 us, at every corner and at codes 0 and 15, found none in neither class either (doc/pulse_scan.rst, on the netlists of commit e1ab420). A pulse that is taken holds the internal power-down for at least about 1 us while the ISUM clamp's gate slews, so every taken pulse runs the whole power-down and release.
 
-When PD falls the core and the error amplifier start again while ISUM is still held, and a release timer lets ISUM go only once they have settled, so the tails rise once. In run A (wake bench, codes 0 and 15, PD held 50 ns to 100 us and a power-up with PD high) they overshoot by under 0.7% and settle within 1% of their final value 2.8 to 5.1 us after PD falls. After 20 us of power-down they start to rise 2.6 to 4.7 us after PD falls, the latest at ss_cold (the wake curve below). Note that IBIAS is released with the core, and in the first microsecond after PD falls the tail cascodes draw a bump of up to 3.2 uA (8% of the tail at tt, code 0) from the outputs. A PD pulse of 15 ns only dips the tails at ss_cold, where they come back within 1 us with up to 6.2% of overshoot, and runs the whole timer at tt and ff_hot. Note that the widths between the wake bench's cases are not all safe yet: a 16 ns pulse at ss_cold, code 15 makes the tails rise twice (a scratch run of the wake deck on the netlists of run A), while 18 to 30 ns pulses run the whole timer once. Until that is mended, PD pulses should be 50 ns or longer.
+Entering power-down, the tail cascodes are cut first, and the ISUM clamp's gate follows slowly, so the tails fall within a few tens of nanoseconds without a jump. In run A no tail rises more than 0.15% above its value before in the first microsecond after PD rises (pd_entry_peak, every PD length of the wake bench), against a 2% target.
+
+When PD falls the core and the error amplifier start again while ISUM is still held, and a release timer lets ISUM go only once they have settled, so the tails rise once. In run A (wake bench, codes 0 and 15, PD held 15 ns to 100 us and a power-up with PD high) they overshoot by at most 0.72% and settle within 1% of their final value 3.3 to 6.5 us after PD falls. Note that this misses the 5 us target at ss_cold, where the wake takes 5.3 to 6.5 us, the longest after the shortest pulses, which wait about 1.4 us for the clamp's gate before the core restarts. The start-up kick after a taken pulse finds ISUM at 0.09 to 0.14 V (pd_kick_isum), so the clamp holds its peak. After every wake the tails also source current for a few nanoseconds, up to 2.1 uA (wake_lowest_tail, ff_hot, code 15), against a 1 uA target. In the simulation the mirror's main devices' drains float while ISUM is held and are pushed up as their channels form, and the cascodes return that charge through the outputs. It is not settled whether that swing is the circuit's or the device model's (doc/design_review.rst, R54).
+
+The supply current of every device after 100 us of power-down at ff_hot (leakage bench, schematic, ``make leakage``):
+
+.. include:: leakage_table.rst
 
 Trim
 ----
@@ -159,9 +165,9 @@ Start-up
 
 A start-up circuit pulls the gate line of the beta multiplier down while the core's NMOS gate sits low, and lets go once the core runs. The start-up bench ramps VDD from 0 V in 1 us and in 100 us, at codes 0 and 15, and checks every tail 50 us after VDD passes 1.62 V against the end of a 1 ms run. The current left on in the start-up circuit after release is checked too.
 
-The release timer of the power-down mode also holds the mirror's gate line at power-up, so the tails come up once, after the core and the error amplifier have settled. In run A (the sign-off run named under the table, startup bench at tt, ss_cold and ff_hot, codes 0 and 15) the tails on the 1 us ramp start 2.3 to 4.6 us after VDD has reached its final value, rise in 0.2 to 0.4 us, and overshoot their final value by 0.25 to 1.1% (1.1% at ss_cold, code 0). They are within 1% of their final value 3.6 to 6.0 us after the ramp starts.
+The release timer of the power-down mode also holds the mirror's gate line at power-up, so the tails come up once, after the core and the error amplifier have settled. As after a power-down, the first kick presets the timer and then waits until the ISUM clamp's gate is up, which delays the start by about a microsecond. In run A (the sign-off run named under the table, startup bench at tt, ss_cold and ff_hot, codes 0 and 15) the tails on the 1 us ramp start 3.2 to 6.3 us after VDD has reached its final value, rise in about 0.2 us, and overshoot their final value by 0.33 to 1.2% (1.2% at ss_cold, code 0). They are within 1% of their final value 4.5 to 7.9 us after the ramp starts.
 
-On the 100 us ramp the timer runs while VDD is still rising, so the tails start once VDD passes 0.8 to 0.9 V, 40 to 57 us into the ramp, and peak 10 to 16 us later with VDD at 1.0 to 1.15 V. They overshoot by 3.8 to 10.1% (10.1% at ff_hot, code 15) and are within 1% of their final value 53 to 74 us after the ramp starts, before VDD reaches 1.62 V at every corner. The overshoot figures are the startup bench's overshoot_pct, and the times are read from the curves of the same runs. No row limits the overshoot.
+On the 100 us ramp the timer runs while VDD is still rising, so the tails start once VDD passes 0.8 to 0.9 V, 40 to 57 us into the ramp, and peak 10 to 16 us later with VDD at 1.0 to 1.15 V. They overshoot by 3.8 to 10.1% (10.1% at ff_hot, code 15) and are within 1% of their final value 54 to 75 us after the ramp starts, before VDD reaches 1.62 V at every corner. The overshoot figures are the startup bench's overshoot_pct, and the times are read from the curves of the same runs. No row limits the overshoot.
 
 A multiplier biased by these tails sees up to about 1.1 times its tail current on a slow supply ramp. Its gain and the drop across its loads follow the tail, so its output common mode moves with them. All four tails come from one mirror and move together (in the runs above, which have no mismatch, the four overshoots agree within 0.004 points), so the I/Q ratio, which sets the delay, moves much less than the amplitude. The mismatch runs do not record the overshoot, so how far the tails part during it is not measured. The modulator should not be relied on until 50 us after VDD passes 1.62 V, the point at which the start-up row holds every tail within 1% of its final value.
 
@@ -192,7 +198,7 @@ Each picture names at its foot the run that made it and the blocks that were ext
 
 .. figure:: img/datasheet_wake.png
 
-   Wake after 20 us of power-down at codes 0 and 15, the mean of the four tails against time from PD's falling edge (wake bench).
+   Entry into 20 us of power-down and the wake after it at codes 0 and 15, the mean of the four tails against time from PD's rising edge and from its falling edge (wake bench).
 
 .. figure:: img/datasheet_admittance.png
 

@@ -169,7 +169,7 @@ ISUM clamp that jolted the tails on entry
 
 At W 4 the ISUM clamp pulled the mirror's gates down so fast when PD rose that their overlap dragged the main devices' drains, and the tails jumped by 20% for a few ns (ff_hot). At W 2 it still holds ISUM under 0.14 V at the kick's peak of about 100 uA, and the jump is gone.
 
-That last claim was wrong. In the sign-off run of commit 76de84e (wake bench, schematic, output saved at the solver's own steps) every tail still jumps by 25 to 35% of its value within 1 us of PD rising, at every corner and code and after every PD length (35% at ss_cold, code 0). hold pulled ISUM down at about 10 mV/ns in the same few nanoseconds in which the IBIAS clamp was still cutting the tail cascodes. The clamp keeps W 2, and its gate is now slewed from hold through 500 kOhm and 1 pF, so it stays under its threshold for about 0.1 us, by which time IBIAS is at VSS and the tails are off. The wake bench's new row pd_entry_peak reads 0.01 to 0.13% at the three corners and both codes (schematic runs of the wake bench on the changed startup block, before the final sign-off run).
+That last claim was wrong. In the sign-off run of commit 76de84e (wake bench, schematic, output saved at the solver's own steps) every tail still jumps by 25 to 35% of its value within 1 us of PD rising, at every corner and code and after every PD length (35% at ss_cold, code 0). hold pulled ISUM down at about 10 mV/ns in the same few nanoseconds in which the IBIAS clamp was still cutting the tail cascodes. The clamp keeps W 2, and its gate is now slewed from hold through 500 kOhm and 1 pF, so it stays under its threshold for about 0.1 us, by which time IBIAS is at VSS and the tails are off. The wake bench's new row pd_entry_peak reads 0.02 to 0.15% at the three corners and both codes (the .ci/run of commit 47874a2).
 
 Leaky power-down logic
 ----------------------
@@ -224,12 +224,12 @@ The internal PD waits for the ISUM clamp's gate before it lets the kick go, so t
 Wake lengthened by the clamp's slew
 -----------------------------------
 
-Every pulse that passes the filter now holds pdi until the clamp's gate is near the top, about 1 us, and only then does the core restart and the release timer run. After a short pulse the wake is therefore about a microsecond longer than before: 6.3 to 6.6 us at ss_cold against the 5 us target, 4.0 to 5.1 us at tt and 3.2 to 4.3 us at ff_hot (wake bench, schematic runs before the final sign-off run). The slower release adds about 0.3 us after long pulses too. The limit is 10 us.
+Every pulse that passes the filter now holds pdi until the clamp's gate is near the top, about 1 us, and only then does the core restart and the release timer run. After a short pulse the wake is therefore about a microsecond longer than before. In the .ci/run of commit 47874a2 it is 5.3 to 6.5 us at ss_cold against the 5 us target, 4.1 to 4.9 us at tt and 3.3 to 4.0 us at ff_hot, the longest after the shortest pulses. The slower release adds about 0.3 us after long pulses too. The limit is 10 us.
 
 Tails that still source on a wake
 ---------------------------------
 
-The slower release of the ISUM clamp was meant to hold the current that the tails source on a wake under 1 uA. It did not: the most negative tail is still -1.3 to -2.2 uA (wake bench, schematic runs before the final sign-off run), where the review of the power-down mode had found up to about -3 uA at ff_hot, code 15. A run at 2 ns steps (tt, code 15) shows the cause. While ISUM is held and IBIAS is up, the main devices' drains float at about 0.58 V, and as ISUM rises towards the main devices' threshold their forming channels draw electrons from those drains and pump them to 2.3 V. The tails then source for about 5 ns while the drains come back down through the cascodes. Only a much slower release (several microseconds, so a longer wake) would let the main devices' own current keep the drains down. The figure is reported by the row wake_lowest_tail.
+The slower release of the ISUM clamp was meant to hold the current that the tails source on a wake under 1 uA. It did not: the most negative tail is still -1.2 to -2.1 uA (wake bench, the .ci/run of commit 47874a2), where the review of the power-down mode had found up to about -3 uA at ff_hot, code 15. A run at 2 ns steps (tt, code 15) shows the cause. While ISUM is held and IBIAS is up, the main devices' drains float at about 0.58 V, and as ISUM rises towards the main devices' threshold their forming channels draw electrons from those drains and pump them to 2.3 V. The tails then source for about 5 ns while the drains come back down through the cascodes. Only a much slower release (several microseconds, so a longer wake) would let the main devices' own current keep the drains down. The figure is reported by the row wake_lowest_tail.
 
 Start-up latch with a second operating point
 --------------------------------------------
@@ -254,4 +254,4 @@ With the power-down logic of the clean transitions, gmin stepping from the junct
 Trim pin buffers and a detector that leaked in power-down
 ---------------------------------------------------------
 
-The leakage bench found that the trim pin buffers at L 0.15 had one pfet a pin off with the whole supply across it, 36.9 nA each at ff_hot, 148 of the 218 nA in power-down (schematic). At L 0.5 the cell draws 0.04 nA. The clamp detector's lvt pfet, off in power-down, then leaked 77 nA at L 0.5, and is L 4. pd_current at ff_hot is 71 nA (wake bench, schematic runs before the final sign-off run).
+The leakage bench found that the trim pin buffers at L 0.15 had one pfet a pin off with the whole supply across it, 36.9 nA each at ff_hot, 148 of the 218 nA in power-down (schematic). At L 0.5 the cell draws 0.04 nA. The clamp detector's lvt pfet, off in power-down, then leaked 77 nA at L 0.5, and is L 4. pd_current at ff_hot is 71 nA (wake bench, the .ci/run of commit 47874a2).

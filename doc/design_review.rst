@@ -245,7 +245,7 @@ The power-down mode was then driven with PD pulses between the wake bench's case
    * - R41
      - A PD pulse that ends while the release timer is being preset races it. At ss_cold, code 15, a 16 ns pulse let hold fall for a few tens of nanoseconds, the tails rose to about a third, fell back and rose again microseconds later (wake_rises 2), while the bench's 15 ns case passed. Pulses of a few nanoseconds dropped the tails and let them overshoot by up to 28% on return. A grid of widths cannot show the band gone, because any filter's RC moves about 1.7 times over the resistor and capacitor corners.
      - serious
-     - An RC filter on PD (40 kOhm, 0.15 pF) in front of the Schmitt inverter, a stretcher (500 kOhm, 0.1 pF, read by a second Schmitt inverter) that makes every pulse past the filter at least about 50 ns long, which presets the release timer in full, and an internal PD that then stays high until the ISUM clamp's slewed gate is near the top, so every pulse that passes the filter runs the whole release. The pulse bench finds the boundary between ignored and taken pulses by bisection at every corner and code and judges the widths 0.25 ns either side of it and at 1, 5, 20 and 100 ns and 1 us. A planted fault puts the filter's capacitor on the pin's side of its resistor, and the boundary row, at least 3 ns, catches it.
+     - An RC filter on PD (40 kOhm, 0.15 pF) in front of the Schmitt inverter, a stretcher (500 kOhm, 0.1 pF, read by a second Schmitt inverter) that makes every pulse past the filter at least about 50 ns long, which presets the release timer in full, and an internal PD that then stays high until the ISUM clamp's slewed gate is near the top, so every pulse that passes the filter runs the whole release. The pulse bench finds the boundary between ignored and taken pulses by bisection at every corner and code and judges the widths 0.25 ns either side of it and at 1, 5, 20 and 100 ns and 1 us. A planted fault puts the filter's capacitor on the pin's side of its resistor, and the boundary row, at least 3 ns, catches it (in the .ci/run of commit 47874a2 the boundary fell to 1.9 ns at tt and 1.6 ns at ff_hot, and to 3.4 ns at ss_cold, where the stretcher's own charging holds it over the limit).
      - pd_pulse_neither, pd_pulse_boundary; tests/test_pulse.py; make pulse-scan (doc/pulse_scan.rst); tests/faults/pd_filter_cap_on_pin.patch
    * - R42
      - Entering power-down, every tail jumped by 25 to 35% for a few nanoseconds at every corner and code (the sign-off run of commit 76de84e, wake data within 1 us of PD rising), and a failure note claimed the jump was gone. hold pulled ISUM down at about 10 mV/ns while the IBIAS clamp was still cutting the tail cascodes. Cutting the sum first cannot work, because PCAS, PBIAS and CBIAS also run the core and the CTAT loop.
@@ -255,7 +255,7 @@ The power-down mode was then driven with PD pulses between the wake bench's case
    * - R43
      - On every wake the tails source current for a moment, up to about 3 uA at ff_hot, code 15.
      - minor
-     - The clamp's RC lets it go over about 0.4 us. The most negative tail is still -1.3 to -2.2 uA, against a goal of -1 uA: the main devices' floating drains are pumped up by their own forming channels as ISUM rises, and only a release of several microseconds would avoid it (doc/design_failures.rst). Reported, not mended.
+     - The clamp's RC lets it go over about 0.4 us. The most negative tail is still -1.2 to -2.1 uA in the .ci/run of commit 47874a2, against a goal of -1 uA: the main devices' floating drains are pumped up by their own forming channels as ISUM rises, and only a release of several microseconds would avoid it (doc/design_failures.rst). Reported, not mended.
      - wake_lowest_tail (reported)
    * - R44
      - The power-down current at ff_hot was 0.22 uA, about 107 nA of it the trim pin buffers, so the 0.1 uA goal needs the rest found device by device.
@@ -278,12 +278,12 @@ The power-down mode was then driven with PD pulses between the wake bench's case
      - L 4, 71 nA in all at ff_hot.
      - pd_current
    * - R53
-     - The wake misses its 5 us target in every ss_cold case, 5.3 to 6.6 us, because pdi holds every short pulse for about 1 us while the clamp's gate slews, which the plan had not counted.
+     - The wake misses its 5 us target in every ss_cold case, 5.3 to 6.6 us in the review's runs, because pdi holds every short pulse for about 1 us while the clamp's gate slews, which the plan had not counted.
      - minor
      - Kept. The slew serves the entry peak and the release, the wake is within its 10 us limit, and the datasheet states it.
      - wake
    * - R54
-     - The current that the tails source after a wake (-1.2 to -2.4 uA) does not come from the clamp's release speed, as R43 assumed. The main devices' drains float while ISUM is held and are pushed up to 2.1 to 2.4 V while ISUM rises only to about 0.5 V, and the cascodes then conduct backwards into the tails. A swing that large looks more like the device model's charge than coupling.
+     - The current that the tails source after a wake (-1.2 to -2.4 uA in the review's runs) does not come from the clamp's release speed, as R43 assumed. The main devices' drains float while ISUM is held and are pushed up to 2.1 to 2.4 V while ISUM rises only to about 0.5 V, and the cascodes then conduct backwards into the tails. A swing that large looks more like the device model's charge than coupling.
      - minor
      - Not mended, and not settled whether the model or the circuit is at fault. The datasheet reports the figure.
      - wake_lowest_tail (reported)

@@ -89,6 +89,20 @@ When pdi falls, the line clamps and the kick are released, the core and the CTAT
 
 The wake bench (benches/wake.sp) runs at every corner and at codes 0 and 15 through a power-up with PD high and PD pulses of 15 ns, 50 ns, 200 ns, 2 us, 20 us and 100 us, and prints the figures of the project rows below. The final value of each tail is its mean over the last 5 us of the run, 20 us after the last wake. The current of every device after 100 us of power-down at ff_hot is in doc/leakage_table.rst (`make leakage`).
 
+In the .ci/run of commit 47874a2 the boundary between ignored and taken PD pulses lies at 9.1 ns at tt, 12.6 ns at ss_cold and 7.0 ns at ff_hot (pulses from 9.4, 12.9 and 7.2 ns were judged taken), and no pulse falls in neither class. On entry the tails fall within a few tens of nanoseconds and rise by at most 0.15% first. After a PD pulse they settle within 1% in 3.3 to 6.5 us and overshoot by at most 0.72% (the curves below and doc/datasheet.rst, section Power-down). The power-down current at ff_hot is 71 nA, drawn by each leaf as follows (`make leakage`, schematic, netlists of commit e1ab420; the device by device table is in doc/leakage_table.rst):
+
+| Leaf | VDD current in power-down, ff_hot |
+|---|---|
+| reuref_startup | 11.7 nA |
+| reuref_ptat | 6.5 nA |
+| reuref_trim | 0.04 nA |
+| reuref_amp | 23.7 nA |
+| reuref_ctat | 8.9 nA |
+| reuref_sum | 19.3 nA |
+| supply in all, and the outputs at 1.2 V | 70.1 nA and 0.7 nA |
+
+![Entry into power-down and wake, mean of the four tails](doc/img/datasheet_wake.png)
+
 | Project row | Limit | Design target |
 |---|---|---|
 | pd_current, supply current with the outputs at 1.2 V after 100 us of power-down | 1 uA | 0.1 uA at every corner |
@@ -108,21 +122,21 @@ reuref/model.py writes each tail as I_tail = G (a I_P + b I_C), I_P = n V_T ln(8
 
 ## Results
 
-Figures are from `signoff run signoff/reuref.toml` in the .ci/run of commit 76de84e on a clean clone (its spec/table.md, the run that made the datasheet's table and curves), with reuref_ptat and reuref_mirror extracted from their layout and the other five blocks as schematics. signoff labels such a mixed run "on the schematic". The corners are tt (27 C, 1.8 V), ss_cold (ss, -20 C, 1.62 V, high resistance and capacitance) and ff_hot (ff, 85 C, 1.98 V, low resistance and capacitance), and the mismatch rows use 30 fixed-seed samples at tt. The run ended in SIGNOFF OPEN: 26 of the 27 items of its spec check passed, trim_reach stayed open, and its four planted faults were caught.
+Figures are from `signoff run signoff/reuref.toml` in the .ci/run of commit 47874a2 on a clean clone (its spec/table.md, the run that made the datasheet's table and curves), with reuref_ptat and reuref_mirror extracted from their layout and the other five blocks as schematics. signoff labels such a mixed run "on the schematic". The corners are tt (27 C, 1.8 V), ss_cold (ss, -20 C, 1.62 V, high resistance and capacitance) and ff_hot (ff, 85 C, 1.98 V, low resistance and capacitance), and the mismatch rows use 30 fixed-seed samples at tt. The run ended in SIGNOFF OPEN: 29 of the 30 items of its spec check passed, trim_reach stayed open, and its five planted faults were caught (the configuration of reuref_mirror caught its own, so six in all).
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | function_typical, tail after power-up | +-5% | -0.98% | tt | met |
 | function, tail after power-up | +-5% | -0.98% | tt | met |
 | accuracy, branch after trim | +-5% | -1.38% | tt, 1.62 V | met |
-| accuracy_mismatch | +-5% | -1.63% | tt, 1.62 V, sample 26 | met |
-| matching, worst pair | 1.5% | 0.54% | tt, sample 5 | met |
+| accuracy_mismatch | +-5% | -1.60% | tt, 1.62 V, sample 8 | met |
+| matching, worst pair | 1.5% | 0.49% | tt, sample 8 | met |
 | drift, box method | 250 ppm/C | 39 ppm/C | ff_hot, 1.62 V | met (also the 100 ppm/C stretch row) |
 | trim_span | at least 16% | 16.09% | ss_cold, 1.98 V | met |
 | trim_step | 0 to 2.2% | 2.155% | ff_hot, 1.62 V | met |
-| trim_step_mismatch | 0 to 2.2% | 2.172% | tt, 1.98 V, sample 27 | met |
+| trim_step_mismatch | 0 to 2.2% | 2.172% | tt, 1.62 V, sample 1 | met |
 | spread_before_trim (reported) | none | -10.6 to 18.0% | ss_cold, ff_hot | reported |
-| spread_before_trim_mismatch (reported) | none | -1.7 to 2.6% | tt samples | reported |
+| spread_before_trim_mismatch (reported) | none | -1.5 to 3.2% | tt samples | reported |
 | supply_ripple | 1% | 0.30% | ff_hot, AC sweep at 500 MHz | met |
 | startup | +-1% | 0.000% | every corner and code | met |
 | phase_margin | at least 50 deg | 71.1 deg | ff_hot, code 0, 85 C, 1.62 V | met |
@@ -138,15 +152,20 @@ Figures are from `signoff run signoff/reuref.toml` in the .ci/run of commit 76de
 | flow_hold_slack | at least 0 ns | 0.104 ns | fast corner | met |
 | logic_code (project), logic's code less the rule's | 0 | 0 | every corner | met |
 | output_capacitance (reported) | none | 45 to 68 fF | tt, ff_hot | reported |
-| pd_current (project) | 1 uA | 0.218 uA | ff_hot, code 0 | met |
-| pd_tail_leakage (project) | 10 nA | 0.40 nA | ff_hot, code 15 | met |
-| wake (project) | 10 us | 5.11 us | ss_cold, code 0, power-up with PD high | met |
-| wake_overshoot (project) | 10% | 6.19% | ss_cold, code 0, PD held 15 ns | met |
+| pd_current (project) | 1 uA | 0.071 uA | ff_hot, code 15 | met |
+| pd_tail_leakage (project) | 10 nA | 0.41 nA | ff_hot, code 15 | met |
+| wake (project) | 10 us | 6.52 us | ss_cold, code 0, PD held 50 ns | met |
+| wake_overshoot (project) | 10% | 0.72% | ss_cold, code 0, PD held 50 ns | met |
 | wake_rises (project) | 1 | 1 | every corner, code and case | met |
+| pd_entry_peak (project) | 10% | 0.15% | ff_hot, code 0, entering PD held 20 us | met |
+| wake_lowest_tail (reported) | none | -2.11 uA | ff_hot, code 15, after PD held 2 us | reported |
+| pd_pulse_neither (project), pulses neither ignored nor taken | 0 | 0 | every corner and code | met |
+| pd_pulse_boundary (project) | at least 3 ns | 6.99 ns | ff_hot, code 0 | met |
+| pd_kick_isum (reported) | none | 0.088 to 0.136 V | ss_cold, ff_hot | reported |
 
-Two design targets of the power-down mode are missed, though their rows are met. The wake takes 4.5 to 5.1 us at ss_cold against the 5 us target, 5.11 us after a power-up with PD high at code 0. The overshoot after a wake is under 0.7% in every case but the 15 ns PD pulse at ss_cold, which only dips the tails and lets them overshoot by 6.2% against the 2% target. The power-down current meets its target at tt (7.7 nA against 0.1 uA), and is 0.218 uA at ff_hot, about half of it the leakage of the trim pin buffers. On entry, no row judges the tails yet: in the same run every tail jumps by 25 to 35% of its value for a few ns after PD rises, at every corner and code.
+Two design targets of the power-down mode are missed, though their rows are met. The wake takes 5.3 to 6.5 us at ss_cold against the 5 us target, the longest after the shortest PD pulses, because every pulse that is taken holds the internal power-down for about a microsecond while the ISUM clamp's gate slews, before the core restarts. After every wake the tails source up to 2.1 uA for a few nanoseconds (ff_hot, code 15) against a 1 uA target. The other power-down targets are met: the power-down current is 5.9 to 71 nA against 0.1 uA at every corner, the tails overshoot by at most 0.72% after a wake against 2%, and they rise by at most 0.15% on entry against 2%. No PD pulse judged by the pulse bench, nor any width of the full scan in doc/pulse_scan.rst, falls in neither class.
 
-The tails rise once at power-up, because the release timer holds the mirror's gate line until the core and the error amplifier have settled. From the start-up bench's overshoot_pct in the same run, they overshoot their final value by 0.25 to 1.1% on the 1 us ramp and by 3.8 to 10.1% on the 100 us ramp, where they start while VDD is still at 0.8 to 0.9 V and peak 10 to 16 us later, with VDD at 1.0 to 1.15 V. No row limits it.
+The tails rise once at power-up, because the release timer holds the mirror's gate line until the core and the error amplifier have settled, and the first kick waits until the ISUM clamp's gate is up. From the start-up bench's overshoot_pct in the same run, they overshoot their final value by 0.33 to 1.2% on the 1 us ramp and by 3.8 to 10.1% on the 100 us ramp, where they start while VDD is still at 0.8 to 0.9 V and peak 10 to 16 us later, with VDD at 1.0 to 1.15 V. No row limits it.
 
 trim_reach asks the end codes to reach three sigma of the untrimmed mismatch past 50 uA beyond the resistor corners. The untrimmed sigma is now about 0.9% (doc/mismatch.rst), and the resistor corner takes about 14% of the 16% trim range, so three attempts (doc/records/) left it out of reach, and it stays printed as unmet. At eight crossed corners (doc/crossed_corners.rst, `make crossed` on the netlists of commit 76de84e, not in CI) every other row that the loop, startup, tails, psrr and trim benches judge holds. The open items, with their reasons, are listed in signoff/pending, which CI prints.
 
@@ -158,7 +177,7 @@ The main job powers up the whole circuit at the typical corner, lets the trim-se
 
 On a fresh clone it first installs what it needs (Icarus Verilog by apt-get as root, the Python packages of requirements.txt by pip, the step `make setup`) and draws the layouts, as `make test` and every other target that simulates does.
 
-The tests of the project's own measurements and tools (trim rule, span and step, box drift, worst pair, ripple, settling, overshoot, phase margin, noise integration, the code search inside the decks, the wake time, overshoot and rises, the output capacitance, the mirror's gain and row order, the core's line regulation, the mismatch contributors, the ngspice session, the model's equations, blocks and delay error, the trim table, the readers of Icarus and flow output, the d_cosim run, the run-time table and the datasheet script):
+The tests of the project's own measurements and tools (trim rule, span and step, box drift, worst pair, ripple, settling, overshoot, phase margin, noise integration, the code search inside the decks, the wake time, overshoot and rises, the entry peak and lowest tail of a wake, the PD pulse classes, bracket, bisection and the kick's ISUM, the power-down leakage table, the output capacitance, the mirror's gain and row order, the core's line regulation, the mismatch contributors, the ngspice session, the model's equations, blocks and delay error, the trim table, the readers of Icarus and flow output, the d_cosim run, the run-time table and the datasheet script):
 
     make test
 
@@ -172,29 +191,31 @@ The project needs ngspice 45 with libngspice and its d_cosim code model for Icar
 
 ## Run times
 
-The .ci/run of commit 76de84e on a clean clone with HOME empty took 15.4 minutes of wall time and 87.3 CPU-minutes on 8 cores (the children's user and system time that .ci/run prints at its end). Of that, the set-up, `make tails` and `make test` took about 2.5 minutes, signoff/reuref.toml 12.5 minutes (592 s for its rows and 158 s for its four planted faults), and the configurations of the two drawn cells 22 s (reuref_mirror) and 17 s (reuref_ptat). The table is read from the file times of that run's folders by `python3 doc/runtimes.py --folders build/signoff/reuref`. Each run is timed from the first to the last file written in its folder, with up to eight runs sharing the cores, so a run takes longer here than alone. A planted fault reruns its bench at every corner.
+The .ci/run of commit 47874a2 on a clean clone with HOME empty took 19.8 minutes of wall time and 90.2 CPU-minutes on 8 cores (the children's user and system time that .ci/run prints at its end). Of that, the set-up, `make tails` and `make test` took about 2.3 minutes, signoff/reuref.toml 17.2 minutes (637 s for its rows and 392 s for its five planted faults), and the configurations of the two drawn cells 14 s (reuref_mirror) and 9 s (reuref_ptat). The table is read from the file times of that run's folders by `python3 doc/runtimes.py --folders build/signoff/reuref`. Each run is timed from the first to the last file written in its folder, with up to eight runs sharing the cores, so a run takes longer here than alone. A planted fault reruns its row at every corner and at each of the row's own conditions.
 
 | Bench | Runs | Seconds a run (least, median, greatest) | Seconds in all |
 |---|---|---|---|
-| admittance | 3 | 10, 12, 13 | 35 |
-| flow | 1 | 163, 163, 163 | 163 |
-| logic | 1 | 4, 4, 4 | 4 |
-| loop | 24 | 3, 5, 7 | 116 |
-| match | 30 | 3, 4, 4 | 107 |
-| model | 3 | 43, 47, 56 | 145 |
-| noise | 3 | 16, 18, 18 | 51 |
-| psrr | 3 | 173, 175, 194 | 543 |
-| startup | 6 | 23, 27, 32 | 161 |
-| supply | 2 | 9, 9, 9 | 18 |
-| tails (two transients, the first with the logic) | 3 | 119, 124, 135 | 378 |
-| trim | 99 | 15, 23, 34 | 2296 |
-| wake | 6 | 41, 62, 71 | 344 |
-| fault ctat_copies_twelve (trim) | 9 | 20, 26, 31 | 226 |
-| fault isum_clamp_with_core (wake) | 6 | 36, 51, 61 | 297 |
-| fault miller_quarter_size (loop) | 24 | 3, 5, 6 | 116 |
+| admittance | 3 | 13, 15, 15 | 42 |
+| flow | 1 | 180, 180, 180 | 180 |
+| logic | 1 | 5, 5, 5 | 5 |
+| loop | 24 | 4, 5, 7 | 130 |
+| match | 30 | 4, 5, 8 | 162 |
+| model | 3 | 48, 49, 63 | 160 |
+| noise | 3 | 18, 18, 19 | 55 |
+| psrr | 3 | 79, 83, 83 | 245 |
+| pulse | 6 | 67, 71, 83 | 433 |
+| startup | 6 | 31, 39, 44 | 235 |
+| supply | 2 | 10, 10, 10 | 20 |
+| tails (two transients, the first with the logic) | 3 | 132, 132, 137 | 401 |
+| trim | 99 | 9, 21, 45 | 2213 |
+| wake | 6 | 89, 96, 102 | 569 |
+| fault ctat_copies_twelve (trim) | 9 | 14, 33, 38 | 274 |
+| fault isum_clamp_with_core (wake) | 6 | 75, 109, 201 | 695 |
+| fault miller_quarter_size (loop) | 24 | 4, 9, 17 | 220 |
+| fault pd_filter_cap_on_pin (pulse) | 3 | 69, 129, 131 | 328 |
 | fault settle_wait_short (logic) | 1 | 3, 3, 3 | 3 |
 
-ngspice runs the kit's models in its HSPICE mode, as signoff does, where every operating point starts from the junction guess, so the trim bench, with 99 runs of many operating points, is still the largest share. On a 2-core machine the whole run would take at least 44 minutes (87 CPU-minutes over two cores), an estimate that was not measured. `make runtimes` times each bench alone, one after another.
+ngspice runs the kit's models in its HSPICE mode, as signoff does, where every operating point starts from the junction guess. The trim and pulse benches therefore solve one operating point in full and start every later one by Newton's method from it, and the trim bench, with 99 runs, is still the largest share. On a 2-core machine the whole run would take at least 45 minutes (90 CPU-minutes over two cores), an estimate that was not measured. `make runtimes` times each bench alone, one after another.
 
 ## Documents
 
@@ -207,3 +228,5 @@ ngspice runs the kit's models in its HSPICE mode, as signoff does, where every o
 - doc/datasheet.rst: the datasheet, with its generated table (doc/datasheet_table.rst) and curves (doc/img/datasheet_*.png), both written by doc/datasheet.py.
 - doc/model.rst: the model, where its parameters come from, its agreement with the transistors, and the delay error.
 - doc/yield.rst: the after-trim error of 1,000 dies a corner, from the model.
+- doc/pulse_scan.rst: every PD pulse width from 0.5 ns to 1 us at every corner and at codes 0 and 15, each ignored or taken, written by doc/pulse_scan.py (`make pulse-scan`).
+- doc/leakage_table.rst: the current of every device and leaf after 100 us of power-down at ff_hot, written by doc/leakage.py (`make leakage`).
