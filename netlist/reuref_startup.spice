@@ -19,14 +19,15 @@ XSnf sna pinb VDD VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=
 
 * PD stretcher, pds is charged while pinb is low and runs down through 500 kOhm and 0.1 pF once
 * it is high again. The resistor runs to pinn, which is high in power-down, so it draws nothing there.
+* XSTp at W 2 fills the 0.1 pF in about 1 ns, within the shortest pulse that pinb passes.
 XSTp pds pinb VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRst pds pinn VSS sky130_fd_pr__res_high_po w=0.35 l=500
 XCst pds VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 XSTnn pinn pinb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XSTnp pinn pinb VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-* stretched PD, through a second Schmitt inverter, so runp is low while pds is high and pdp is its
-* inverse
+* stretched PD, through a second Schmitt inverter sized as the first, so runp is low while pds is
+* high and pdp is its inverse
 * A pulse at the filter's boundary can leave pinb a runt. Read through a plain gate, it reached pdi
 * as a runt of a few ns, which dipped the tails by 7% without a release (ff_hot, code 0). Through
 * this Schmitt inverter pds either stays under its threshold or gives a full pulse, 49 ns at the
@@ -41,6 +42,7 @@ XPin pdp runp VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=
 XPip pdp runp VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * internal PD, pdi = NOT(runp AND (done OR clampon)), high in power-down
+* logic at L 0.5 like the rest, its nfets twice the minimum width for their stack of two
 * Once the timer is preset (done low), pdi stays high until the ISUM clamp's gate is near the top
 * (clampon high), so no kick comes before the clamp can hold its peak. The timer is preset and
 * run down by pdp, not pdi, so no loop through pdi holds itself. A latch on pdi that waited for
