@@ -162,7 +162,7 @@ n(T) from the core alone left -0.054 to +0.042% from a quadratic over -20 to 85 
 IBIAS released with ISUM
 ------------------------
 
-The first power-down released IBIAS and ISUM together at the end of the timer. IBIAS charges the tail cascodes' gates from its 4 uA in about 1.5 us, so they rose after ISUM, ISUM overshot to 1.0 V and the tails reached 107 uA (ss_cold, code 15). IBIAS is now released with the core when PD falls, and it has settled before the timer lets ISUM go.
+The first power-down released IBIAS and ISUM together at the end of the timer. IBIAS charges the tail cascodes' gates from its 4 uA in about 1.5 us, so they rose after ISUM, ISUM overshot to 1.0 V and the tails reached 107 uA (ss_cold, code 15). IBIAS is now released with the core when PD falls, and once the start-up kick is over, and it has settled before the timer lets ISUM go.
 
 ISUM clamp that jolted the tails on entry
 -----------------------------------------
@@ -174,7 +174,7 @@ That last claim was wrong. In the sign-off run of commit 76de84e (wake bench, sc
 Leaky power-down logic
 ----------------------
 
-With the Schmitt inverters at L 0.15 they leaked 13 and 27 nA in power-down at ff_hot, a large share of the 0.1 uA aimed at. Every logic device of the power-down path is now minimum width at L 0.5. The power-down current is 0.22 uA at ff_hot, about 107 nA of it the minimum-length trim pin buffers of reuref_trim, and 0.006 to 0.008 uA at tt and ss_cold (wake bench, schematic).
+With the Schmitt inverters at L 0.15 they leaked 13 and 27 nA in power-down at ff_hot, a large share of the 0.1 uA aimed at. Every logic device of the power-down path is now minimum width at L 0.5. The power-down current is 0.22 uA at ff_hot, about 107 nA of it the minimum-length trim pin buffers of reuref_trim, and 0.006 to 0.008 uA at tt and ss_cold (wake bench, schematic). The leakage bench later found 148 nA in those buffers, and they are now L 0.5 (Trim pin buffers and a detector that leaked in power-down, below).
 
 Release timer started by PD alone
 ---------------------------------
