@@ -219,7 +219,7 @@ The wake bench holds the 15 ns pulse, but the widths next to it were not proved.
 Clamp detector that let the kick in early
 -----------------------------------------
 
-The internal PD waits for the ISUM clamp's gate before it lets the kick go, so that the clamp can hold the kick's peak. With a plain inverter on the gate it let go at about 0.8 V, where the clamp could not yet sink the sum. The kick then came with ISUM at 0.78 V, the tails came back to 27% and fell again, and wake_rises read 2 (tt, code 0, 100 ns PD pulse, scratch run). An inverter with an lvt pfet and a weak nfet switched at 1.6 V at ff_hot but at 1.0 V at ss_cold, where the kick still found ISUM at 0.83 V. The detector now has a diode-connected nfet under its input nfet, so it switches at the higher of VDD less the lvt threshold and two nfet thresholds, about 1.5, 1.4 and 1.8 V at tt, ss_cold and ff_hot. ISUM at the kick's peak is then 0.08 to 0.11 V (100 ns pulses, code 15). A feedback nfet pulls the detector's output to VSS once it has switched, because the diode would otherwise leave it resting near 0.6 V on the next gate.
+The internal PD waits for the ISUM clamp's gate before it lets the kick go, so that the clamp can hold the kick's peak. With a plain inverter on the gate it let go at about 0.8 V, where the clamp could not yet sink the sum. The kick then came with ISUM at 0.78 V, the tails came back to 27% and fell again, and wake_rises read 2 (tt, code 0, 100 ns PD pulse, scratch run). An inverter with an lvt pfet and a weak nfet switched at 1.6 V at ff_hot but at 1.0 V at ss_cold, where the kick still found ISUM at 0.83 V. The detector now has a diode-connected nfet under its input nfet, so it switches at the higher of VDD less the lvt threshold and two nfet thresholds, 1.41, 1.38 and 1.54 V at tt, ss_cold and ff_hot once its lvt pfet was lengthened to L 4 for leakage. ISUM at the kick's peak after the shortest pulse taken is then 0.088 to 0.136 V (pd_kick_isum, the .ci/run of commit 47874a2). A feedback nfet pulls the detector's output to VSS once it has switched, because the diode would otherwise leave it resting near 0.6 V on the next gate.
 
 Wake lengthened by the clamp's slew
 -----------------------------------
