@@ -193,6 +193,8 @@ The project needs ngspice 45 with libngspice and its d_cosim code model for Icar
 
 The .ci/run of commit 47874a2 on a clean clone with HOME empty took 19.8 minutes of wall time and 90.2 CPU-minutes on 8 cores (the children's user and system time that .ci/run prints at its end). Of that, the set-up, `make tails` and `make test` took about 2.3 minutes, signoff/reuref.toml 17.2 minutes (637 s for its rows and 392 s for its five planted faults), and the configurations of the two drawn cells 14 s (reuref_mirror) and 9 s (reuref_ptat). The table is read from the file times of that run's folders by `python3 doc/runtimes.py --folders build/signoff/reuref`. Each run is timed from the first to the last file written in its folder, with up to eight runs sharing the cores, so a run takes longer here than alone. A planted fault reruns its row at every corner and at each of the row's own conditions.
 
+The CPU time of one and the same sign-off varies between runs on this machine. The .ci/runs of commits 9e6031f and 193e4f6, whose sources differ from 47874a2 only in documents and netlist comments, took 91.7 and 102.6 CPU-minutes (20.5 and 21.1 minutes of wall time), so the 100 CPU-minute budget is met in two of these three runs and missed by 2.6 minutes in the third.
+
 | Bench | Runs | Seconds a run (least, median, greatest) | Seconds in all |
 |---|---|---|---|
 | admittance | 3 | 13, 15, 15 | 42 |
