@@ -130,7 +130,7 @@ Figures are from `signoff run signoff/reuref.toml` in the .ci/run of commit 4787
 | function, tail after power-up | +-5% | -0.98% | tt | met |
 | accuracy, branch after trim | +-5% | -1.38% | tt, 1.62 V | met |
 | accuracy_mismatch | +-5% | -1.60% | tt, 1.62 V, sample 8 | met |
-| matching, worst pair | 1.5% | 0.49% | tt, sample 8 | met |
+| matching, worst pair | 1.5% | 0.49% | tt (27 C, 1.8 V), sample 8 | met |
 | drift, box method | 250 ppm/C | 39 ppm/C | ff_hot, 1.62 V | met (also the 100 ppm/C stretch row) |
 | trim_span | at least 16% | 16.09% | ss_cold, 1.98 V | met |
 | trim_step | 0 to 2.2% | 2.155% | ff_hot, 1.62 V | met |
